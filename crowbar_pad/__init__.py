@@ -1,0 +1,1 @@
+# crowbar-pad measurements and model

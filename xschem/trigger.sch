@@ -1,0 +1,126 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {RC detector and three-inverter buffer for the rail clamp.} -300 -450 0 0 0.3 0.3 {}
+T {rhigh 250 kOhm with 2 pF of MIM: tau near 500 ns,
+inside 250 ns to 1 us over corners and temperature.} -300 -400 0 0 0.25 0.25 {}
+T {Cold-start preset: X1 rides up with VDD, X2 stays at VSS,
+so GATE follows VDD from the first volt of a stress.} -300 -340 0 0 0.25 0.25 {}
+T {Each stage about four times the one before.
+inv3 drives about 4 pF of clamp gate in under 1 ns.} 300 -400 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 -250 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -210 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -400 -170 0 0 {name=p3 lab=GATE}
+C {sg13g2_pr/rhigh.sym} -200 -200 0 0 {name=R1
+w=0.5e-6
+l=85e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/cap_cmim.sym} -200 -50 0 0 {name=C1
+model=cap_cmim
+w=36.5e-6
+l=36.5e-6
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 150 -250 0 0 {name=C2
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 350 -250 0 0 {name=C3
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -200 -230 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -200 -170 0 0 {name=l2 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} -200 -80 0 0 {name=l3 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} -200 -20 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 150 -280 0 0 {name=l5 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 150 -220 0 0 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 350 -280 0 0 {name=l7 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 350 -220 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l9 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} -20 -100 0 0 {name=l10 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l13 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l14 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -100 0 0 {name=M3
+l=0.13u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -70 0 0 {name=l17 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 180 -100 0 0 {name=l18 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l19 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l20 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M4
+l=0.13u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l21 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l22 sig_type=std_logic lab=X1}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -100 0 0 {name=M5
+l=0.13u
+w=160u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -70 0 0 {name=l25 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l26 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 420 -130 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -100 0 0 {name=l28 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M6
+l=0.13u
+w=40u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l29 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l30 sig_type=std_logic lab=X2}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
