@@ -1,5 +1,8 @@
 # crowbar-pad build and checks
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
@@ -27,11 +30,33 @@ build/%.spice: xschem/%.sch | build
 build:
 	@mkdir -p build
 
+# pytest exits 5 when it collects nothing, which counts as a failure
 test: netlists
-	python3 -m pytest -q tests
+	@python3 -m pytest -v tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
 signoff: netlists
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+# design-review runs, each recorded in runs/
+.PHONY: review dr1 dr2 dr3 dr4 dr7
+
+review: dr1 dr2 dr3 dr4 dr7
+
+dr1: netlists
+	signoff sim $(CONFIG) dr1_diode_rc --corner ss_hot | tee runs/dr1_diode_rc.txt
+
+dr2: netlists
+	signoff sim $(CONFIG) dr2_diode_channel --corner ff_hot | tee runs/dr2_diode_channel.txt
+
+dr3: netlists
+	signoff sim $(CONFIG) dr3_known_cap --corner tt | tee runs/dr3_known_cap.txt
+
+dr4: netlists
+	signoff sim $(CONFIG) dr4_trigger_cold --corner ss_cold | tee runs/dr4_trigger_cold.txt
+
+dr7: netlists
+	signoff sim $(CONFIG) dr7_swing_linear --corner ff_hot | tee runs/dr7_swing_linear.txt

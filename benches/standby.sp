@@ -1,19 +1,42 @@
 crowbar-pad standby current
 .include spice/crowbar_pad.spice
+.include benches/pa_cascode.inc
 
-* supply and pad held, currents taken at the macro's own pins
+* supply with its source resistance
 vsup vsup 0 dc {vdd}
 rsup vsup vddx 1
 vidd vddx vdd dc 0
-vpadbias padx 0 dc {vdd}
+
+* pad fed from the supply through the choke
+lchoke vddx choke 5n
+rchoke choke padx 2
 vipad padx pad dc 0
+
+* idle PA: the common-source device below the cascode is held off
+xpa padx vddx 0 src pa_cascode
+xmcs src 0 0 0 sg13_hv_nmos w=100u l=0.45u ng=10 m=1
+
 xdut pad vdd 0 crowbar_pad
 
 .control
 tran 10n 5u
+
+* average the macro's pin currents over the last microsecond
+let idd = 1e30
+let ipad = 1e30
+let pa_idle = 1e30
 meas tran idd avg i(vidd) from=4u to=5u
 meas tran ipad avg i(vipad) from=4u to=5u
-let idd_ua = (idd + ipad) * 1e6
-echo "idd_ua = $&idd_ua"
+meas tran pa_idle avg i(lchoke) from=4u to=5u
+
+* print only what was measured, so a failed measure leaves the figure missing
+if ( abs(idd) < 1e29 and abs(ipad) < 1e29 and abs(pa_idle) < 1e29 )
+  let idd_ua = (idd + ipad) * 1e6
+  let pa_idle_ua = (pa_idle - ipad) * 1e6
+  echo "idd_ua = $&idd_ua"
+  echo "pa_idle_ua = $&pa_idle_ua"
+else
+  echo "standby: a measure failed"
+end
 .endc
 .end

@@ -5,22 +5,31 @@ V {}
 S {}
 E {}
 T {Gate-off hv PMOS used as a p+/n-well diode.
-Gate, source and bulk sit on the n-well (K).} -260 -150 0 0 0.3 0.3 {}
-T {80 single-finger copies: IMAX counts per copy,
-so 80 keep the linear term small at 1 A.
-l at the kit minimum for the least RJUND.
-ad and pd explicit: one 0.34 um drain strip a finger.} 60 -60 0 0 0.25 0.25 {}
+Gate, source and bulk sit on the n-well (K).} -260 -170 0 0 0.3 0.3 {}
+T {l 2.4 um: forward near 0.44 V in the 3.1 GHz swing, the anode is a
+PMOS source and the channel carries nearly all the current. It falls
+with W/l, so l is set by the swing row at ff, 85 C (about 5 uA mean).
+w 2 x 2.5 um in 40 copies (200 um): the string's 45 fF share of the
+pad capacitance at ss, 85 C. The resistance (70 Ohm from the card)
+then follows W/l, and a shorter l at the same W/l would raise it.
+ng 2 shares one drain between two gates, which cuts the drain area
+per finger from 0.34 to 0.19 um. The card raises RWELL with ng but
+not with m, and at this l that costs only 10 Ohm.
+ng m = 80 fingers keep the IMAX linear term small at 1 A.
+ad, pd: one 0.38 um drain strip between the two gates, 2.5 um wide.
+pd is its whole perimeter, gate edges included.
+as, ps: the two half source strips shared with the neighbours.} 60 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
-l=0.45u
-w=1u
-ng=1
-m=80
+l=2.4u
+w=5u
+ng=2
+m=40
 model=sg13_hv_pmos
 spiceprefix=X
-ad=0.34p
-pd=1.68u
-as=0.34p
-ps=1.68u
+ad=0.95p
+pd=5.76u
+as=0.95p
+ps=5.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad pd=@pd as=@as ps=@ps"
 }
 C {devices/iopin.sym} -120 -80 0 0 {name=p1 lab=A}

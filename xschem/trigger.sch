@@ -5,18 +5,22 @@ V {}
 S {}
 E {}
 T {RC detector and three-inverter buffer for the rail clamp.} -300 -450 0 0 0.3 0.3 {}
-T {rhigh 250 kOhm with 2 pF of MIM: tau near 500 ns,
-inside 250 ns to 1 us over corners and temperature.} -300 -400 0 0 0.25 0.25 {}
-T {Cold-start preset: X1 rides up with VDD, X2 stays at VSS,
-so GATE follows VDD from the first volt of a stress.} -300 -340 0 0 0.25 0.25 {}
-T {Each stage about four times the one before.
-inv3 drives about 4 pF of clamp gate in under 1 ns.} 300 -400 0 0 0.25 0.25 {}
+T {rhigh 0.5 x 76 um, about 225 kOhm, with 36.5 um square MIM, 2 pF:
+tau 294 ns (ff, 85 C) to 795 ns (ss, -40 C), inside 250 ns to 1 us.} -300 -400 0 0 0.25 0.25 {}
+T {Cold-start preset: C2 lifts X1 with VDD and C3 holds X2 at VSS.
+Kept at 5 um square, because larger presets turn the clamp
+on below the inverter thresholds during a slow power-up.} -300 -340 0 0 0.25 0.25 {}
+T {inv1 is skewed low (2u P, 4u N): a DET that lags a slow ramp
+by 30 to 90 mV still reads high at low VDD, while the
+threshold stays above 0.38 VDD for the 100 ns hold.} -60 150 0 0 0.25 0.25 {}
+T {inv2 and inv3 each about six times the stage before.
+inv3 drives the clamp gate, 1.1 pF when on.} 300 -400 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -250 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -210 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -170 0 0 {name=p3 lab=GATE}
 C {sg13g2_pr/rhigh.sym} -200 -200 0 0 {name=R1
 w=0.5e-6
-l=85e-6
+l=76e-6
 model=rhigh
 body=VSS
 spiceprefix=X
@@ -54,7 +58,7 @@ C {devices/lab_pin.sym} 350 -280 0 0 {name=l7 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 350 -220 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=M1
 l=0.13u
-w=4u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -66,7 +70,7 @@ C {devices/lab_pin.sym} 20 -130 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -1,0 +1,102 @@
+crowbar-pad positive-to-VSS stress
+.include spice/crowbar_pad.spice
+.include benches/pa_cascode.inc
+
+* drive the pad from a 50 Ohm line, 57 V open circuit, 10 ns edges, 100 ns flat top
+vline line 0 pulse(0 57 0 10n 10n 100n 1)
+rline line pad 50
+
+* sense the macro's pin currents, VDD unpowered on 20 pF
+vipad pad padpin dc 0
+vidd vddpin vdd dc 0
+vivss vsspin 0 dc 0
+xdut padpin vddpin vsspin crowbar_pad
+crail vdd 0 20p
+
+* load the pad with the PA cascode, biased from the floating rail, source on VSS
+vipa pad padrain dc 0
+xpa padrain vdd 0 0 pa_cascode
+
+* read the temperature for the thermal voltage
+btemp celsius 0 v=temper
+
+.control
+save v(pad) v(vdd) v(xdut.gate) i(vipad) i(vidd) i(vivss) i(vipa) v(celsius)
+tran 20p 150n
+
+* preset the results, because a failed meas keeps the old value
+let pad_max = -1
+let ipad_max = -1
+let vdd_max = -1
+let ratio_min = -1
+let ipa_max = -1
+let celsius_now = -1000
+
+* find the peaks
+meas tran pad_max max v(pad)
+meas tran ipad_max max i(vipad)
+meas tran vdd_max max v(vdd)
+meas tran ipa_max max i(vipa)
+
+* take the hold window from the end of the rise (10 ns) to the end of the flat top (110 ns)
+let gate_ratio = v(xdut.gate) / (v(vdd) + 1e-9)
+meas tran ratio_min min gate_ratio from=10n to=110n
+
+* time from VDD passing 1 V until GATE stays within 0.3 V of VDD
+let gate_gap = v(vdd) - v(xdut.gate)
+let lag_state = 0
+if vdd_max >= 1
+  let t_vdd_1v = -1
+  let gap_max = -1
+  let gap_end = -1
+  meas tran t_vdd_1v when v(vdd)=1 rise=1
+  meas tran gap_max max gate_gap from=$&t_vdd_1v to=110n
+  meas tran gap_end find gate_gap at=110n
+  if gap_max <= 0.3
+    let gate_lag_ns = 0
+    let lag_state = 1
+  else
+    if gap_end <= 0.3
+      let t_gate_near = -1
+      meas tran t_gate_near when gate_gap=0.3 fall=last from=$&t_vdd_1v to=110n
+      let gate_lag_ns = (t_gate_near - t_vdd_1v) * 1e9
+      let lag_state = 1
+    else
+      let lag_state = 2
+    end
+  end
+end
+
+* Take the whole peak pad current as junction current of Dp1. This is an upper
+* bound, since part of it flows in the PMOS channel of the string diode and in Dn.
+* Above imax per finger the PSP junction is linear, V - VMAX = phit (I/(N imax) - 1);
+* imax is the sg13_hv_pmos card's value and N is read from the simulated string diode.
+let fingers = @n.xdut.xdp1.xm1.nsg13_hv_pmos[mult] * @n.xdut.xdp1.xm1.nsg13_hv_pmos[nf]
+let imax = 2.4527e-3
+meas tran celsius_now find v(celsius) at=0
+let phit = 1.380649e-23 * (celsius_now + 273.15) / 1.602177e-19
+let overdrive = ipad_max / (fingers * imax)
+let imax_drop_v = 0
+if overdrive > 1
+  let imax_drop_v = phit * (overdrive - 1)
+end
+
+* print the figures
+let pa_peak_ma = ipa_max * 1e3
+echo "pad_peak_v = $&pad_max"
+echo "pad_peak_a = $&ipad_max"
+echo "vdd_peak_v = $&vdd_max"
+echo "gate_hold_ratio = $&ratio_min"
+if lag_state = 1
+  echo "gate_lag_ns = $&gate_lag_ns"
+end
+if lag_state = 0
+  echo "gate_lag_ns not measured: VDD peaked at $&vdd_max V, below 1 V"
+end
+if lag_state = 2
+  echo "gate_lag_ns not measured: GATE is more than 0.3 V below VDD at 110 ns"
+end
+echo "pa_peak_ma = $&pa_peak_ma"
+echo "imax_drop_v = $&imax_drop_v"
+.endc
+.end
