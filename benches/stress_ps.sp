@@ -21,7 +21,8 @@ xpa padrain vdd 0 0 pa_cascode
 btemp celsius 0 v=temper
 
 .control
-save v(pad) v(vdd) v(xdut.gate) i(vipad) i(vidd) i(vivss) i(vipa) v(celsius)
+save v(pad) v(vdd) v(xdut.gate) v(xdut.w1) i(vipad) i(vidd) i(vivss) i(vipa) v(celsius)
++ @n.xdut.xclamp.xm1.nsg13_lv_nmos[ide]
 tran 20p 150n
 
 * preset the results, because a failed meas keeps the old value
@@ -30,6 +31,8 @@ let ipad_max = -1
 let vdd_max = -1
 let ratio_min = -1
 let ipa_max = -1
+let iclamp_max = -1
+let well_max = -1
 let celsius_now = -1000
 
 * find the peaks
@@ -37,6 +40,11 @@ meas tran pad_max max v(pad)
 meas tran ipad_max max i(vipad)
 meas tran vdd_max max v(vdd)
 meas tran ipa_max max i(vipa)
+meas tran well_max max v(xdut.w1)
+
+* take the clamp's own drain current, since the rail pin also feeds the detector
+let iclamp = @n.xdut.xclamp.xm1.nsg13_lv_nmos[ide]
+meas tran iclamp_max max iclamp
 
 * take the hold window from the end of the rise (10 ns) to the end of the flat top (110 ns)
 let gate_ratio = v(xdut.gate) / (v(vdd) + 1e-9)
@@ -97,6 +105,8 @@ if lag_state = 2
   echo "gate_lag_ns not measured: GATE is more than 0.3 V below VDD at 110 ns"
 end
 echo "pa_peak_ma = $&pa_peak_ma"
+echo "clamp_peak_a = $&iclamp_max"
+echo "well_peak_v = $&well_max"
 echo "imax_drop_v = $&imax_drop_v"
 .endc
 .end

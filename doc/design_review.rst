@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with the result of that run on the schematic.
+
+The design-review runs are Makefile targets (``make dr1`` and so on), and each records its printed result in ``runs/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - DR1
+     - The string's R C product equals one diode's R C for any split of width. The card puts RJUND (5000 l/w) and RWELL (0.001 ng/w) in series with the drain junction, so a 45 fF string has at least 13 Ohm and the 1 A positive-to-VSS pulse puts 12 to 20 V on the pad, not 7 V.
+     - serious
+     - No extra diode resistor, since the card's network follows the drawn w, l and ng. The pad capacitance and every other row are kept, and the stress figure is made as low as they allow. The stress rows stay unmet, and are proposed as out of reach after three recorded attempts, each a different lever.
+     - ``make dr1`` (``diode_p`` at ss_hot): on-resistance from 10 to 100 mA, capacitance at the macro's bias, their product and the card's RJUND plus RWELL. Result: see ``runs/dr1_diode_rc.txt``. The junction path agrees with the card within 1%. The whole on-resistance is 22% lower than the card's value, because the channel carries part of the current (DR2). The stress attempts are in the failure log.
+   * - DR2
+     - A forward-biased gate-off PMOS conducts through its channel. At the swing's peak (ff, 85 C) each string diode sits near 0.44 V forward, and a wide short device gives 3 to 30 uA against the 10 uA row.
+     - serious
+     - The diode length is set by the swing row first, because the channel current falls as 1/l while RJUND rises as l. The first cut at l 0.45 um read 21.9 uA, so l is 2.4 um.
+     - ``make dr2`` (``diode_p`` forward I-V at ff_hot, channel and junction current apart), then the ``swing`` bench at ff_hot. Result: see ``runs/dr2_diode_channel.txt``. The swing row is met at 5.4 uA. The 1 uA budget in the plan is out of reach with this device.
+   * - DR3
+     - A through line gives a singular Y matrix for a shunt element, and a bench choke and the PA cascode enter the figure. A 5 nH choke reads -45 fF at 10.6 GHz and the PA adds 44 to 68 fF.
+     - serious
+     - A one-port S-parameter run at the macro's own PAD pin, biased at VDD through the port, with no choke and no PA. The insertion loss is S21 of the same admittance as a shunt on a 50 Ohm line.
+     - ``make dr3`` (a 90 fF kit MIM capacitor in the rf fixture, at tt) and ``tests/test_rf.py`` (known capacitor, factor of 2, sign flip, open port, both orders, missing and garbled files). Result: see ``runs/dr3_known_cap.txt``. The fixture reads the capacitor's model value within 0.001 fF.
+   * - DR4
+     - The clamp turns on too late, and the inverter chain races from cold. The pulse lifts an unclamped rail past 2.5 V about 1.5 ns in, and from an all-zero start inv2 lifts X2 as fast as inv1 lifts X1.
+     - serious
+     - GATE must be within 0.3 V of VDD once VDD passes 1 V. X1 is preset high and X2 low by small MIM capacitors to the rails. The presets are kept at 5 um square because larger ones turned the clamp on during a slow power-up.
+     - ``make dr4`` (``trigger`` with the clamp as load at ss_cold, 6 V/ns ramp onto 20 pF from an all-zero start) and ``gate_lag_ns`` in ``stress_ps``. Result: see ``runs/dr4_trigger_cold.txt``. The lag is 0.11 ns. In ``stress_ps`` the rail never reaches 1 V, so the lag is not measured there.
+   * - DR5
+     - The stressed rail turns the PA cascode on through its bias resistor, and the bench would credit its current as protection.
+     - serious
+     - Every stress bench prints the PA's peak current. The datasheet will state the PA bias that the figures assume (gate on VDD through a kit resistor, source on VSS).
+     - ``stress_ps`` prints ``pa_peak_ma`` at every corner. Result: about 1.7 to 1.8 A, more than the 50 Ohm line can deliver, because the PA and the pad ring at about 5 GHz during the pulse. This is an open fault of the stress bench and is listed as pending.
+   * - DR6
+     - PSP's junction is linear above IMAX per finger, so fingers count like instances.
+     - minor
+     - N = ng m of at least 80 (``diode_p`` has 2 fingers in 40 copies).
+     - ``imax_drop_v`` in ``stress_ps``. Result: 0.05 to 0.07 V per diode.
+   * - DR7
+     - The wells settle slowly, and a window of other than whole periods leaves displacement current of either sign.
+     - minor
+     - The wells are preset with ``.ic`` at the pad's rising crossing through VDD, the window is exactly 100 periods from a zero crossing of the pad current, the step is at most T/100 and the integration is trapezoidal. The magnitude is printed with the signed value beside it.
+     - ``make dr7`` (the swing bench with a linear 90 fF MIM capacitor in place of the macro, ff_hot). Result: see ``runs/dr7_swing_linear.txt``, 0.007 uA against 0.05 uA.
+   * - DR8
+     - The power-up ramp ends at the standby point, so its peak includes the clamp's leakage.
+     - minor
+     - A power-up budget of 45 uA.
+     - ``powerup`` at every corner and at ff_hot, -40 C. Result: at most 11.4 uA (ff_hot, 85 C).
+   * - DR9
+     - The clamp was sized at a 2.0 V gate, while the hold row allows 1.8 V.
+     - minor
+     - Size at Vgs 1.8 V, Vds 2.0 V, ss, 85 C.
+     - A clamp I-V run gave 1.30 A for 1600 um against 1.2 A needed.
+   * - DR10
+     - The thin-oxide devices are rated 1.6 V, and VDD may reach 2.5 V in a stress.
+     - minor
+     - The datasheet will state this as a transient assumption, and ``vdd_peak_v`` is printed.
+     - ``stress_ps`` prints ``vdd_peak_v``. Result: below 1 V at every corner, because the string passes little current to the rail.
+   * - DR11
+     - The capacitance margin is thin at ss_hot.
+     - minor
+     - The budget is written at ss_hot.
+     - ``rf`` at every corner. Result: 67.3 fF at ss_hot, the largest.
+   * - R2-1
+     - The binding rows need the extracted macro, but only leaves would be extracted. With 10 fF of bus estimated and 25 fF drawn, pad_cap would read 80 fF while the layout holds 95 fF. Extracting the whole macro instead drops the n-well junctions and metal resistors, which are not drawn devices.
+     - serious
+     - Not built yet. The layout will draw one core holding every device and route, with W1 and W2 as ports. Dw1 to Dw3 and the metal resistances will sit in a wrapper shared by the schematic and the extracted runs, and every row will be judged on it in a configuration of kind analog.
+     - Listed as pending until the layout is drawn.
