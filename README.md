@@ -41,7 +41,7 @@ Every figure below comes from the schematic (no layout is drawn yet), simulated 
 
 Two rows are not judged by the sign-off. Their stress bench leaves VDD unpowered, as the specification requires, and the sign-off stops a row that runs at several supply voltages with a deck that never uses the corner's supply unless the row's reason says so. The rows are locked, so the reason can't be added here. Run at one corner at a time (`signoff sim signoff/crowbar_pad.toml stress_ps --corner C`), the clamp gate hold reads 0.904 at tt, 0.920 at ss_hot and 0.918 at ss_cold, and misses at ff_hot with 0.891.
 
-The string can't carry the 1 A positive-to-VSS pulse at 7 V inside the capacitance limit (design review DR1), and the diode length needed for the swing row makes it worse. In `stress_ps` at tt the clamp fires and carries the 88 mA that the string delivers to VDD, which stays below 1 V. The n-well junction under the first string diode breaks down near 10.7 V, and the PA cascode carries most of the rest of the pulse. The pad and the PA also ring at about 5 GHz during the pulse, so the PA's printed peak current exceeds what the 50 Ohm line can deliver. Both are recorded in `doc/failures.md` and listed in `signoff/pending`.
+The string can't carry the 1 A positive-to-VSS pulse at 7 V inside the capacitance limit (design review DR1), and the diode length needed for the swing row makes it worse. In `stress_ps` at tt the clamp fires and carries the 88 mA that the string delivers to VDD, which stays below 1 V. Averaged from 12 to 30 ns, the PA cascode carries about half of the pulse, and the n-well junction under the first string diode, which breaks down near 10.7 V, carries most of the rest. The PA's drain then sits near 20 V, where its avalanche current forward-biases its own source junction through the card's bulk resistance. The pad and the PA relax at about 5 GHz, so the PA's printed peak current exceeds what the 50 Ohm line can deliver. Both are recorded in `doc/failures.md` and listed in `signoff/pending`.
 
 ## Running it
 
@@ -63,6 +63,18 @@ Both netlist the xschem leaves into `build/` first. Only a last line of `SIGNOFF
 
 While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4` and `make dr7`, and each records what it printed in `runs/`.
 
+## Design notes
+
+The string diodes are gate-off sg13_hv_pmos devices, 2 fingers of 2.5 um at l 2.4 um in 40 copies, each in its own n-well. A forward-biased gate-off PMOS conducts through its channel, because the anode acts as its source. At the swing's peak (0.44 V forward per diode, ff, 85 C) this channel current sets the swing row, so l is 2.4 um rather than the kit minimum. The series resistance of each diode is the card's own RJUND and RWELL, which follow the drawn w, l and ng, so no extra resistor is added. Dn is a gate-off sg13_hv_nmos, 0.9 um in 24 copies.
+
+The trigger's rhigh (0.5 by 76 um) and 2 pF of MIM give a time constant of 294 ns (ff, 85 C) to 795 ns (ss, -40 C). Small MIM capacitors preset X1 high and X2 low, so the clamp gate follows VDD from a cold start. The clamp is 1600 um of sg13_lv_nmos at l 0.13 um in 160 fingers, which gives 1.3 A at Vgs 1.8 V and Vds 2.0 V at ss, 85 C. VDD may rise above the thin-oxide rating of 1.6 V during a stress. This is a transient assumption.
+
+Each diode's junction area and perimeter are given explicitly in the schematic. The n-well junctions to the substrate (Dw1 to Dw3) use the kit's `dsub_2kv_mod` with the planned well's area and perimeter, because the MOS model stops at the well and extraction gives no well junction. The pad bus, the well links and the rail carry estimated resistance and capacitance.
+
+## Layout
+
+No cell is drawn yet. The binding rows hold after extraction, so the layout will draw one core that holds every device and route, with the well links W1 and W2 as ports, and extract it whole. The n-well junctions (Dw1 to Dw3) and the metal resistances, which extraction can't give, will sit in a wrapper that the schematic and the extracted runs share. Every row is then judged on the extracted core in a configuration of kind analog. Judging only the leaves would leave the pad bus and the well links as estimates, and extracting the whole macro without the wrapper would drop the well capacitance and the rail resistance.
+
 ## Contents
 
 | Path | Contents |
@@ -75,11 +87,3 @@ While designing, run one bench at one corner with `signoff sim signoff/crowbar_p
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `runs/` | recorded output of the design-review runs |
 | `doc/` | the design review table and the failure log |
-
-## Design notes
-
-The string diodes are gate-off sg13_hv_pmos devices, 2 fingers of 2.5 um at l 2.4 um in 40 copies, each in its own n-well. A forward-biased gate-off PMOS conducts through its channel, because the anode acts as its source. At the swing's peak (0.44 V forward per diode, ff, 85 C) this channel current sets the swing row, so l is 2.4 um rather than the kit minimum. The series resistance of each diode is the card's own RJUND and RWELL, which follow the drawn w, l and ng, so no extra resistor is added. Dn is a gate-off sg13_hv_nmos, 0.9 um in 24 copies.
-
-The trigger's rhigh (0.5 by 76 um) and 2 pF of MIM give a time constant of 294 ns (ff, 85 C) to 795 ns (ss, -40 C). Small MIM capacitors preset X1 high and X2 low, so the clamp gate follows VDD from a cold start. The clamp is 1600 um of sg13_lv_nmos at l 0.13 um in 160 fingers, which gives 1.3 A at Vgs 1.8 V and Vds 2.0 V at ss, 85 C. VDD may rise above the thin-oxide rating of 1.6 V during a stress. This is a transient assumption.
-
-Each diode's junction area and perimeter are given explicitly in the schematic. The n-well junctions to the substrate (Dw1 to Dw3) use the kit's `dsub_2kv_mod` with the planned well's area and perimeter, because the MOS model stops at the well and extraction gives no well junction. The pad bus, the well links and the rail carry estimated resistance and capacitance.

@@ -24,3 +24,21 @@ The wells settled in 10 to 800 periods, much faster than planned, and a preset t
 
 ### Integration error in the swing mean
 With gear integration at T/100 the swing mean read 17% high (6.37 uA against 5.45 uA of conduction current). The swing decks use trapezoidal integration, whose capacitor current is exactly the charge step, and read 5.44 uA at T/100.
+
+### Clamp share of the stress current
+The clamp fires in `stress_ps` but carries only 88 mA at tt, because the string's 55 to 70 Ohm a diode passes little current to VDD, which stays below 1 V. The n-well junction under Dp1 (the kit's `dsub_2kv_mod`, 10 V breakdown) clamps W1 near 10.7 V and takes most of what the macro draws. Averaged from 12 to 30 ns, the macro's pad pin carries 0.31 A and the PA cascode 0.34 A. There is no fix inside the capacitance limit (design review DR1). The figure is listed as open.
+
+### Ringing of the PA cascode in the stress bench
+From the end of the pulse's rise, the pad and the PA cascode relax at about 5 GHz, the pad swinging between 19 and 27 V and the PA's gate up to 3.3 V. The printed PA peak of 1.8 A is the pad's discharge during each collapse. A scratch run with the well junction's breakdown removed did not ring, and neither did the first-cut string, whose pad stayed near 18 V. The cause is the PA: with its drain near 20 V, six times its rating, the card's avalanche current (0.17 A at 20 V drain, 0.65 V gate) flows through its bulk resistance network and forward-biases its source junction, which gives a negative resistance. A 0.6 to 1.35 pF MIM from the clamp's GATE to VDD stopped it at tt but not at the other corners, so none was kept. The ringing stays listed until the pad voltage can be brought down.
+
+### Cold-start presets against the power-up row
+Presets sized to hold GATE within 0.3 V of VDD from 1 V up at every corner (X2 preset 20 um square, inv2 NMOS 20 um and a MIM from GATE to VDD) raised the power-up peak to 343 uA at tt, 1.76 mA at ss_cold and 199 uA at ff_hot. Below the inverter thresholds the presets' charging current beats the inverters' subthreshold currents during a 10 us ramp. The presets are now 5 um square with no GATE capacitor, and the cold-start lag at ss_cold is 0.11 ns.
+
+### Power-up peak of the first-cut trigger
+The first-cut trigger with a 2000 um clamp gave 101 uA at ff_hot, 85 C, against the 100 uA limit. Below about 0.2 V the detector's 40 mV lag is about 30% of VDD, so the inverters read a slow ramp as a stress. The first inverter is now skewed low (2 um P, 4 um N), the clamp is 1600 um and the rhigh is shorter, giving 11.4 uA. The first inverter's threshold stays at 0.39 VDD or above, which holds DET below it for about 144 ns at ff_hot.
+
+### Measurement names that clashed with figure names
+The stress decks first named their measurements as the figures, so the sign-off read two values for one figure (`pa_peak_ma` as 1.78 and 1782). The measurements were renamed.
+
+### Clamp gate hold at ff_hot
+The clamp gate hold reads 0.891 at ff_hot against 0.9, run at that corner alone. VDD peaks at only 0.72 V there, so inv3's PMOS has little drive, and the ringing of the PA cascode bounces the rail faster than GATE follows. It meets the row at tt (0.904), ss_hot (0.920) and ss_cold (0.918). The row is listed as open.
