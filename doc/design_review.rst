@@ -38,7 +38,7 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - The stressed rail turns the PA cascode on through its bias resistor, and the bench would credit its current as protection.
      - serious
      - Every stress bench prints the PA's peak current. The datasheet will state the PA bias that the figures assume (gate on VDD through a kit resistor, source on VSS).
-     - ``stress_ps`` prints ``pa_peak_ma`` at every corner. Result: about 1.7 to 1.8 A, more than the 50 Ohm line can deliver, because the PA and the pad ring at about 5 GHz during the pulse. This is an open fault of the stress bench and is listed as pending.
+     - ``stress_ps`` prints ``pa_peak_ma`` at every corner. Result: about 1.7 to 1.8 A, more than the 50 Ohm line can deliver. With its drain near 20 V, the PA's avalanche current forward-biases its own source junction through the card's bulk resistance, and the PA and the pad relax at about 5 GHz. Averaged over the pulse, the PA carries about half of it. This is listed as pending.
    * - DR6
      - PSP's junction is linear above IMAX per finger, so fingers count like instances.
      - minor
