@@ -27,14 +27,20 @@ save v(vdd) v(xdut.gate) i(vidd) i(vipad) @n.xdut.xclamp.xm1.nsg13_lv_nmos[ide]
 tran 10n 15u
 
 * preset the results, because a failed meas keeps the old value
-let iclamp_max = -1
-let idd_max = -1
-let gate_max = -1
+let iclamp_max = 1e30
+let idd_max = 1e30
+let gate_max = 1e30
 
 let iclamp = @n.xdut.xclamp.xm1.nsg13_lv_nmos[ide]
 meas tran iclamp_max max iclamp
 meas tran idd_max max i(vidd)
 meas tran gate_max max v(xdut.gate)
+
+* stop here unless every measure ran, so that a failed one leaves the figures missing
+if ( abs(iclamp_max) > 1e29 or abs(idd_max) > 1e29 or abs(gate_max) > 1e29 )
+  echo "powerup: a measure failed"
+  quit
+end
 
 * print the figures
 let clamp_peak_ua = iclamp_max * 1e6

@@ -40,12 +40,12 @@ save v(pad_pd) v(pad_ns) v(pad_nd) v(vss_pd) v(vdd_ns) v(vss_nd) i(vipad_pd) i(v
 tran 20p 200n
 
 * preset the results, because a failed meas keeps the old value
-let pd_max = -1
-let ns_min = 1
-let nd_min = 1
-let ipd_max = -1
-let ins_min = 1
-let ind_min = 1
+let pd_max = 1e30
+let ns_min = 1e30
+let nd_min = 1e30
+let ipd_max = 1e30
+let ins_min = 1e30
+let ind_min = 1e30
 
 * find the pad peaks
 meas tran pd_max max v(pad_pd)
@@ -54,6 +54,19 @@ meas tran nd_min min v(pad_nd)
 meas tran ipd_max max i(vipad_pd)
 meas tran ins_min min i(vipad_ns)
 meas tran ind_min min i(vipad_nd)
+
+* stop here unless every measure ran, so that a failed one leaves the figures missing
+let measured = vector(6)
+let measured[0] = pd_max
+let measured[1] = ns_min
+let measured[2] = nd_min
+let measured[3] = ipd_max
+let measured[4] = ins_min
+let measured[5] = ind_min
+if vecmax(abs(measured)) > 1e29
+  echo "stress_modes: a measure failed"
+  quit
+end
 
 * print the figures as magnitudes
 let pd_peak_v = pd_max

@@ -26,14 +26,14 @@ save v(pad) v(vdd) v(xdut.gate) v(xdut.w1) i(vipad) i(vidd) i(vivss) i(vipa) v(c
 tran 20p 150n
 
 * preset the results, because a failed meas keeps the old value
-let pad_max = -1
-let ipad_max = -1
-let vdd_max = -1
-let ratio_min = -1
-let ipa_max = -1
-let iclamp_max = -1
-let well_max = -1
-let celsius_now = -1000
+let pad_max = 1e30
+let ipad_max = 1e30
+let vdd_max = 1e30
+let ratio_min = 1e30
+let ipa_max = 1e30
+let iclamp_max = 1e30
+let well_max = 1e30
+let celsius_now = 1e30
 
 * find the peaks
 meas tran pad_max max v(pad)
@@ -45,10 +45,29 @@ meas tran well_max max v(xdut.w1)
 * take the clamp's own drain current, since the rail pin also feeds the detector
 let iclamp = @n.xdut.xclamp.xm1.nsg13_lv_nmos[ide]
 meas tran iclamp_max max iclamp
+meas tran celsius_now find v(celsius) at=0
+
+* stop here unless every measure ran, so that a failed one leaves the figures missing
+let measured = vector(7)
+let measured[0] = pad_max
+let measured[1] = ipad_max
+let measured[2] = vdd_max
+let measured[3] = ipa_max
+let measured[4] = iclamp_max
+let measured[5] = well_max
+let measured[6] = celsius_now
+if vecmax(abs(measured)) > 1e29
+  echo "stress_ps: a measure failed"
+  quit
+end
 
 * take the hold window from the end of the rise (10 ns) to the end of the flat top (110 ns)
 let gate_ratio = v(xdut.gate) / (v(vdd) + 1e-9)
 meas tran ratio_min min gate_ratio from=10n to=110n
+if abs(ratio_min) > 1e29
+  echo "stress_ps: the hold ratio measure failed"
+  quit
+end
 
 * time from VDD passing 1 V until GATE stays within 0.3 V of VDD
 let gate_gap = v(vdd) - v(xdut.gate)
@@ -81,7 +100,6 @@ end
 * imax is the sg13_hv_pmos card's value and N is read from the simulated string diode.
 let fingers = @n.xdut.xdp1.xm1.nsg13_hv_pmos[mult] * @n.xdut.xdp1.xm1.nsg13_hv_pmos[nf]
 let imax = 2.4527e-3
-meas tran celsius_now find v(celsius) at=0
 let phit = 1.380649e-23 * (celsius_now + 273.15) / 1.602177e-19
 let overdrive = ipad_max / (fingers * imax)
 let imax_drop_v = 0
