@@ -10,10 +10,12 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := diode_p diode_n trigger clamp
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/crowbar_pad.toml
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists layout test signoff clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -30,6 +32,13 @@ build/%.spice: xschem/%.sch | build
 build:
 	@mkdir -p build
 
+# Draw each leaf cell. Each script writes build/layout/CELL.mag and CELL.gds.
+build/layout/%.gds: layout/%.tcl | build
+	@mkdir -p build/layout
+	@echo "drawing $*"
+	@$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
+
 # pytest exits 5 when it collects nothing, which counts as a failure
 test: netlists
 	@python3 -m pytest -v tests; status=$$?; \
@@ -42,7 +51,7 @@ clean:
 	rm -rf build
 
 # design-review runs, each recorded in runs/
-.PHONY: review dr1 dr2 dr3 dr4 dr7
+.PHONY: review dr1 dr2 dr3 dr4 dr7 bound crossings
 
 review: dr1 dr2 dr3 dr4 dr7
 
@@ -60,3 +69,24 @@ dr4: netlists
 
 dr7: netlists
 	signoff sim $(CONFIG) dr7_swing_linear --corner ff_hot | tee runs/dr7_swing_linear.txt
+
+# lowest pad voltage at 1 A of any three-diode string inside the pad capacitance limit
+bound: netlists
+	signoff sim $(CONFIG) string_bound --corner ss_hot | tee runs/string_bound.txt
+	grep -E '^(case|best)' build/signoff/crowbar_pad.sim.string_bound/spec/string_bound/ss_hot/run.log | tee -a runs/string_bound.txt
+
+# each block's shortest bench at the crossings of the specification's ranges
+CROSSING_CORNERS := ss_cold ff_hot_low ff_passives_wcs ss_passives_bcs
+CROSSING_BENCHES := rf dr2_diode_channel dr4_trigger_cold powerup standby clamp_release
+
+crossings: netlists
+	@rm -f runs/crossings.txt
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "running $$bench at $$corner"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner \
+	      --out build/crossings/$$bench.$$corner >>runs/crossings.txt 2>&1 \
+	      || echo "$$bench at $$corner: signoff sim exited with $$?" >>runs/crossings.txt; \
+	  done; \
+	done
+	@cat runs/crossings.txt

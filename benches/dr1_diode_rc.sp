@@ -1,4 +1,5 @@
 crowbar-pad DR1 diode_p on-resistance, capacitance and card resistance
+.include spice/crowbar_pad_core.spice
 .include spice/crowbar_pad.spice
 
 * macro with the pad at VDD, for the bias that Dp1 has in it

@@ -1,4 +1,5 @@
 crowbar-pad power-up
+.include spice/crowbar_pad_core.spice
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
 
@@ -21,9 +22,10 @@ xdut padpin vddpin vsspin crowbar_pad
 xpa pad vdd 0 vdd pa_cascode
 
 .control
-* The clamp's own drain terminal current is probed in the PSP instance, because
-* the VDD pin also carries the detector's charging and the buffer chain's current.
-save v(vdd) v(xdut.gate) i(vidd) i(vipad) @n.xdut.xclamp.xm1.nsg13_lv_nmos[ide]
+* The VSS pin carries the clamp's drain current plus the trigger's own
+* current and the charging of the detector and well capacitances, so its
+* peak bounds the clamp current from above.
+save v(vdd) v(xdut.gate) i(vidd) i(vipad) i(vivss)
 tran 10n 15u
 
 * preset the results, because a failed meas keeps the old value
@@ -31,8 +33,7 @@ let iclamp_max = 1e30
 let idd_max = 1e30
 let gate_max = 1e30
 
-let iclamp = @n.xdut.xclamp.xm1.nsg13_lv_nmos[ide]
-meas tran iclamp_max max iclamp
+meas tran iclamp_max max i(vivss)
 meas tran idd_max max i(vidd)
 meas tran gate_max max v(xdut.gate)
 

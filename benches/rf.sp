@@ -1,4 +1,5 @@
 crowbar-pad pad capacitance, one-port S-parameters at PAD
+.include spice/crowbar_pad_core.spice
 .include spice/crowbar_pad.spice
 
 * port 1 on the macro's own pad, biased at VDD through its 50 Ohm

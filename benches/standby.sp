@@ -1,4 +1,5 @@
 crowbar-pad standby current
+.include spice/crowbar_pad_core.spice
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
 

@@ -1,4 +1,5 @@
 crowbar-pad stress in the other pin combinations
+.include spice/crowbar_pad_core.spice
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
 

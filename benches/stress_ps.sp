@@ -1,4 +1,5 @@
 crowbar-pad positive-to-VSS stress
+.include spice/crowbar_pad_core.spice
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
 
@@ -22,7 +23,6 @@ btemp celsius 0 v=temper
 
 .control
 save v(pad) v(vdd) v(xdut.gate) v(xdut.w1) i(vipad) i(vidd) i(vivss) i(vipa) v(celsius)
-+ @n.xdut.xclamp.xm1.nsg13_lv_nmos[ide]
 tran 20p 150n
 
 * preset the results, because a failed meas keeps the old value
@@ -42,9 +42,9 @@ meas tran vdd_max max v(vdd)
 meas tran ipa_max max i(vipa)
 meas tran well_max max v(xdut.w1)
 
-* take the clamp's own drain current, since the rail pin also feeds the detector
-let iclamp = @n.xdut.xclamp.xm1.nsg13_lv_nmos[ide]
-meas tran iclamp_max max iclamp
+* The VSS pin carries the clamp's current plus that of Dn, the n-well
+* junctions and the trigger, so its peak bounds the clamp current from above.
+meas tran iclamp_max max i(vivss)
 meas tran celsius_now find v(celsius) at=0
 
 * stop here unless every measure ran, so that a failed one leaves the figures missing
@@ -96,9 +96,10 @@ end
 
 * Take the whole peak pad current as junction current of Dp1. This is an upper
 * bound, since part of it flows in the PMOS channel of the string diode and in Dn.
-* Above imax per finger the PSP junction is linear, V - VMAX = phit (I/(N imax) - 1);
-* imax is the sg13_hv_pmos card's value and N is read from the simulated string diode.
-let fingers = @n.xdut.xdp1.xm1.nsg13_hv_pmos[mult] * @n.xdut.xdp1.xm1.nsg13_hv_pmos[nf]
+* Above imax per finger the PSP junction is linear, V - VMAX = phit (I/(N imax) - 1).
+* imax is the sg13_hv_pmos card's value and N the fingers of one string diode
+* (2 in 40 copies), since the extracted core has one device a finger.
+let fingers = 80
 let imax = 2.4527e-3
 let phit = 1.380649e-23 * (celsius_now + 273.15) / 1.602177e-19
 let overdrive = ipad_max / (fingers * imax)
@@ -123,7 +124,7 @@ if lag_state = 2
   echo "gate_lag_ns not measured: GATE is more than 0.3 V below VDD at 110 ns"
 end
 echo "pa_peak_ma = $&pa_peak_ma"
-echo "clamp_peak_a = $&iclamp_max"
+echo "vss_pin_peak_a = $&iclamp_max"
 echo "well_peak_v = $&well_max"
 echo "imax_drop_v = $&imax_drop_v"
 .endc

@@ -6,12 +6,14 @@ S {}
 E {}
 T {Gate-off hv PMOS used as a p+/n-well diode.
 Gate, source and bulk sit on the n-well (K).} -260 -170 0 0 0.3 0.3 {}
-T {l 2.4 um: forward near 0.44 V in the 3.1 GHz swing, the anode is a
+T {l 1.8 um: forward near 0.44 V in the 3.1 GHz swing, the anode is a
 PMOS source and the channel carries nearly all the current. It falls
-with W/l, so l is set by the swing row at ff, 85 C (about 5 uA mean).
+as W/l while RJUND rises as l, so l is the shortest that keeps the
+swing row at 8 uA or less at ff, 85 C (7.6 uA), 20% inside its limit.
 w 2 x 2.5 um in 40 copies (200 um): the string's 45 fF share of the
-pad capacitance at ss, 85 C. The resistance (70 Ohm from the card)
-then follows W/l, and a shorter l at the same W/l would raise it.
+pad capacitance at ss, 85 C. The resistance (55 Ohm from the
+card) then follows l/W, so a wider string needs a longer l and gains
+nothing.
 ng 2 shares one drain between two gates, which cuts the drain area
 per finger from 0.34 to 0.19 um. The card raises RWELL with ng but
 not with m, and at this l that costs only 10 Ohm.
@@ -20,7 +22,7 @@ ad, pd: one 0.38 um drain strip between the two gates, 2.5 um wide.
 pd is its whole perimeter, gate edges included.
 as, ps: the two half source strips shared with the neighbours.} 60 -80 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
-l=2.4u
+l=1.8u
 w=5u
 ng=2
 m=40

@@ -42,3 +42,17 @@ The stress decks first named their measurements as the figures, so the sign-off 
 
 ### Clamp gate hold at ff_hot
 The clamp gate hold reads 0.891 at ff_hot against 0.9, run at that corner alone. VDD peaks at only 0.72 V there, so inv3's PMOS has little drive, and the ringing of the PA cascode bounces the rail faster than GATE follows. It meets the row at tt (0.904), ss_hot (0.920) and ss_cold (0.918). The row is listed as open.
+
+## 2026-12-23
+
+### The ringing in the stress bench is in the device cards
+The 5 GHz ringing of the pad and the PA cascode in `stress_ps` was checked for a numerical cause at tt on the schematic. The bench as committed, the same with the time step limited to 5 ps and to 2 ps, and the same with trapezoidal integration all gave a peak pad voltage of 27.15 to 27.16 V and 8.29 to 8.30 V peak to peak on the pad from 40 to 100 ns (`runs/stress_ps_timestep.txt`). The ringing therefore belongs to the cards (the PA's avalanche current through its bulk resistance network, as found before), and the bench's time-step control is unchanged.
+
+### Stress figure, attempt 2 (lever: tapered string)
+Dp2 and Dp3 were made three times as wide as Dp1 (120 copies each, l 2.4 um, wells scaled to match), on the grounds that the well capacitance on W1 and W2 shields them from the pad. In a scratch copy of the macro without the estimated wire loads, `stress_ps` read 26.21 V at ss_hot and 25.53 V at tt, against 27.25 V at tt for the same macro with the untapered string. The pad capacitance rose from 58.0 to 71.2 fF at ss_hot, because the shielding is weaker than planned, and the swing bench read 12.2 uA at ff_hot against the 10 uA limit, since wider Dp2 and Dp3 pull W1 down and forward-bias Dp1 further at the top of the swing. The taper misses a binding row and was not kept.
+
+### Stress figure, attempt 3 (lever: shortest l that the swing row allows)
+The string's length was cut to the shortest that keeps the swing row at 8 uA or less at ff_hot, 20% inside its limit. The swing bench read 8.79 uA at l 1.6 um and 7.61 uA at l 1.8 um, so l is now 1.8 um, with the width unchanged. `stress_ps` reads 26.08 V at ss_hot and 25.30 V at tt, 2 V lower than with l 2.4 um, and the card's series resistance falls from 70 to 55 Ohm a diode (`make dr1`). The pad capacitance is unchanged (58.0 fF at ss_hot on the schematic). A wider string gains nothing here, because the swing row fixes W/l and the card's resistance goes as l/W. This design is kept, and the stress rows stay unmet.
+
+### Bound on the stress figure
+`make bound` (`benches/string_bound.sp`, recorded in `runs/string_bound.txt`) sizes strings of three gate-off sg13_hv_pmos diodes at ss_hot, with lengths from 0.4 to 2.4 um and Dp2 and Dp3 one, two and four times as wide as Dp1, each scaled so that the pad reads exactly 90 fF with Dn and the well junctions in place. Each is driven with 1 A while VDD is held at 0 V, which stands for an ideal clamp, and with nothing else on the pad. The lowest pad voltage is 18.6 V, at l 0.4 um with Dp2 and Dp3 four times as wide, and the swing row would fail there. No three-diode string of this kit's cards inside the pad capacitance limit therefore reaches 7 V at 1 A. The DR1 run agrees: the string's R C is 3.5 ps at l 1.8 um and the card's own resistance gives 4.4 ps.
