@@ -8,6 +8,7 @@ export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAVES := diode_p diode_n trigger clamp
+CORE := build/layout/crowbar_pad_core.gds
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/crowbar_pad.toml
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -38,6 +39,23 @@ build/layout/%.gds: layout/%.tcl | build
 	@echo "drawing $*"
 	@$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
+
+# the diode scripts read their sizes from the schematics
+build/layout/diode_p.gds: xschem/diode_p.sch
+build/layout/diode_n.gds: xschem/diode_n.sch
+
+# Draw the core from the leaf cells, then add the marker layers that Magic
+# leaves out of the rhigh.
+$(CORE): layout/crowbar_pad_core.tcl layout/gds_fix.py $(LEAVES:%=build/layout/%.gds)
+	@echo "drawing crowbar_pad_core"
+	@$(MAGIC) $< </dev/null >build/layout/crowbar_pad_core.log 2>&1 || { cat build/layout/crowbar_pad_core.log; exit 1; }
+	@python3 layout/gds_fix.py build/layout/crowbar_pad_core.raw.gds $@
+
+layout: $(CORE)
+
+# layout picture for the documents
+doc/layout.png: $(CORE) layout/plot.py
+	python3 layout/plot.py $(CORE) $@
 
 # pytest exits 5 when it collects nothing, which counts as a failure
 test: netlists

@@ -1,0 +1,114 @@
+# crowbar-pad core
+
+set here [file dirname [file normalize [info script]]]
+set out [file join [file dirname $here] build layout]
+cd $out
+addpath $out
+
+drc off
+cellname rename (UNNAMED) crowbar_pad_core
+load crowbar_pad_core
+tech unlock *
+units microns
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Via stack from metal level `from` up to `to` over one box. Each via area is
+# the box and each metal reaches 0.1 um beyond it on every side.
+proc stack {from to x1 y1 x2 y2} {
+    set metals {m1 m2 m3 m4 m5}
+    set vias {via1 via2 via3 via4}
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] \
+            [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc place {cell name x y {flip 0}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    if {$flip} {upsidedown}
+    identify $name
+    select clear
+}
+
+# place the cells
+# The clamp's origin is its centre, so it sits at (44.5, 16.94) to fill
+# x 0 to 89 and y 0 to 33.88. Dp2 is flipped so that its A faces Dp1's K
+# below the row and its K faces Dp3's A above it.
+place clamp xclamp 0 0
+place diode_n xdn 0.5 55.5
+place diode_p xdp1 8 40
+place diode_p xdp2 34.16 40 1
+place diode_p xdp3 60.32 40
+
+# pad: Dn's K and Dp1's A meet on Metal5, then a stack to TopMetal2
+stack 3 5 1.8 65.2 4.8 66.2
+rect m3 1.7 64.2 4.9 66.3
+rect m5 1.5 66.0 25.0 68.0
+rect m5 15.0 64.4 25.0 68.0
+rect m5 8.0 68.0 16.0 74.0
+rect m6 8.0 68.0 16.0 74.0
+rect m7 8.0 68.0 16.0 74.0
+rect via5 9.0 69.0 15.0 73.0
+rect via6 9.5 69.5 14.5 72.5
+pin PAD m7 8.0 68.0 16.0 74.0
+
+# W1: Dp1's K band down to Metal3 below the row, up to Dp2's A
+rect m1 15.0 38.0 25.0 41.2
+stack 1 3 15.5 38.3 24.5 38.9
+rect m3 15.0 37.5 50.0 39.5
+rect m5 45.0 37.8 50.0 40.5
+stack 3 5 45.5 38.3 49.5 39.0
+pin W1 m3 30.0 37.5 34.0 39.5
+
+# W2: Dp2's K band up to Metal3 above the row, up to Dp3's A
+rect m1 45.0 63.8 55.0 67.9
+stack 1 3 45.5 67.1 54.5 67.7
+rect m3 45.0 66.5 75.0 68.5
+rect m5 70.0 64.5 75.0 68.5
+stack 3 5 70.5 67.3 74.5 68.0
+pin W2 m3 58.0 66.5 62.0 68.5
+
+# VDD: both drain buses of the clamp and Dp3's K on a Metal4 strip
+rect m4 91.0 0.0 94.0 42.0
+rect m4 87.0 0.1 94.0 4.9
+rect m4 87.0 29.0 94.0 33.8
+rect m1 83.0 40.69 93.5 41.22
+stack 1 4 91.5 40.85 93.5 41.05
+pin VDD m4 91.0 10.0 94.0 20.0
+
+# VSS: both source buses of the clamp and Dn's A on a Metal3 strip
+rect m3 -6.0 1.0 -3.0 57.0
+rect m3 -6.0 5.6 1.5 10.9
+rect m3 -6.0 23.0 1.5 28.3
+rect m1 -6.0 55.6 1.0 56.05
+stack 1 3 -5.5 55.73 -3.5 55.93
+pin VSS m3 -6.0 40.0 -3.0 50.0
+
+# GATE: both gate plates of the clamp, joined over the array on Metal5
+stack 2 5 0.2 15.0 0.8 18.0
+stack 2 5 88.2 15.0 88.8 18.0
+rect m5 0.1 14.9 88.9 18.1
+pin GATE m5 40.0 14.9 50.0 18.1
+
+# save the core and its cells, then write the whole hierarchy
+select top cell
+save crowbar_pad_core
+gds write crowbar_pad_core.raw.gds
+puts "wrote [file join $out crowbar_pad_core].mag and crowbar_pad_core.raw.gds"
+quit -noprompt
