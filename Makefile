@@ -40,6 +40,13 @@ build/layout/%.gds: layout/%.tcl | build
 	@$(MAGIC) $< </dev/null >build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
 
+# Magic leaves the rhigh's marker layers out, so add them.
+build/layout/trigger.gds: layout/trigger.tcl layout/gds_fix.py | build
+	@mkdir -p build/layout
+	@echo "drawing trigger"
+	@$(MAGIC) $< </dev/null >build/layout/trigger.log 2>&1 || { cat build/layout/trigger.log; exit 1; }
+	@python3 layout/gds_fix.py $@ $@
+
 # the diode scripts read their sizes from the schematics
 build/layout/diode_p.gds: xschem/diode_p.sch
 build/layout/diode_n.gds: xschem/diode_n.sch

@@ -127,5 +127,7 @@ echo "pa_peak_ma = $&pa_peak_ma"
 echo "vss_pin_peak_a = $&iclamp_max"
 echo "well_peak_v = $&well_max"
 echo "imax_drop_v = $&imax_drop_v"
+let time_points = length(time)
+echo "time_points = $&time_points"
 .endc
 .end

@@ -38,10 +38,10 @@ proc pin {name layer x1 y1 x2 y2} {
     select clear
 }
 
-proc place {cell name x y {flip 0}} {
+proc place {cell name x y {flip ""}} {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell
-    if {$flip} {upsidedown}
+    if {$flip ne ""} {$flip}
     identify $name
     select clear
 }
@@ -49,12 +49,14 @@ proc place {cell name x y {flip 0}} {
 # place the cells
 # The clamp's origin is its centre, so it sits at (44.5, 16.94) to fill
 # x 0 to 89 and y 0 to 33.88. Dp2 is flipped so that its A faces Dp1's K
-# below the row and its K faces Dp3's A above it.
+# below the row and its K faces Dp3's A above it. The trigger is mirrored
+# so that its GATE strip faces the clamp.
 place clamp xclamp 0 0
 place diode_n xdn 0.5 55.5
 place diode_p xdp1 8 40
-place diode_p xdp2 34.16 40 1
+place diode_p xdp2 34.16 40 upsidedown
 place diode_p xdp3 60.32 40
+place trigger xtrigger 97 0 sideways
 
 # pad: Dn's K and Dp1's A meet on Metal5, then a stack to TopMetal2
 stack 3 5 1.8 65.2 4.8 66.2
@@ -84,26 +86,33 @@ rect m5 70.0 64.5 75.0 68.5
 stack 3 5 70.5 67.3 74.5 68.0
 pin W2 m3 58.0 66.5 62.0 68.5
 
-# VDD: both drain buses of the clamp and Dp3's K on a Metal4 strip
-rect m4 91.0 0.0 94.0 42.0
+# VDD: both drain buses of the clamp, Dp3's K and the trigger's top bus on
+# a Metal4 strip
+rect m4 91.0 0.0 94.0 83.0
+rect m4 91.0 80.9 100.0 82.9
 rect m4 87.0 0.1 94.0 4.9
 rect m4 87.0 29.0 94.0 33.8
 rect m1 83.0 40.69 93.5 41.22
 stack 1 4 91.5 40.85 93.5 41.05
 pin VDD m4 91.0 10.0 94.0 20.0
 
-# VSS: both source buses of the clamp and Dn's A on a Metal3 strip
-rect m3 -6.0 1.0 -3.0 57.0
+# VSS: both source buses of the clamp and Dn's A on a Metal3 strip, and
+# the trigger's bottom bus on Metal5 under the clamp
+rect m3 -6.0 0.1 -3.0 57.0
+stack 3 5 -5.5 0.2 -3.5 0.8
+rect m5 -6.0 0.1 101.0 0.9
 rect m3 -6.0 5.6 1.5 10.9
 rect m3 -6.0 23.0 1.5 28.3
 rect m1 -6.0 55.6 1.0 56.05
 stack 1 3 -5.5 55.73 -3.5 55.93
 pin VSS m3 -6.0 40.0 -3.0 50.0
 
-# GATE: both gate plates of the clamp, joined over the array on Metal5
+# GATE: the trigger's output strip to both gate plates of the clamp, which
+# are joined over the array on Metal5
 stack 2 5 0.2 15.0 0.8 18.0
 stack 2 5 88.2 15.0 88.8 18.0
 rect m5 0.1 14.9 88.9 18.1
+rect m3 88.1 15.0 98.0 18.0
 pin GATE m5 40.0 14.9 50.0 18.1
 
 # save the core and its cells, then write the whole hierarchy

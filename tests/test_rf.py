@@ -36,6 +36,7 @@ def fixture_with(tmp_path, element):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed, so the rf fixture can't run")
     deck = RF_DECK.read_text()
+    deck = re.sub(r"(?im)^\.include\s+spice/crowbar_pad_core\.spice\s*$", "", deck)
     deck = re.sub(r"(?im)^\.include\s+spice/crowbar_pad\.spice\s*$", ".param vdd=1.2", deck)
     deck, count = re.subn(r"(?im)^xdut\s.*$", element, deck)
     assert count == 1, "the rf deck no longer has exactly one xdut line"

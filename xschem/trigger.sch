@@ -15,6 +15,9 @@ by 30 to 90 mV still reads high at low VDD, while the
 threshold stays above 0.38 VDD for the 100 ns hold.} -60 150 0 0 0.25 0.25 {}
 T {inv2 and inv3 each about six times the stage before.
 inv3 drives the clamp gate, 1.1 pF when on.} 300 -400 0 0 0.25 0.25 {}
+T {C4 holds GATE and C5 decouples the supply, 2 pF each (36.5 um square).
+The clamp's drain overlap couples rail ringing into GATE. Without them
+the hold is 0.93 at ff_hot, and a wider inv3 only tracks the ringing.} 300 -560 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -250 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 -210 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -400 -170 0 0 {name=p3 lab=GATE}
@@ -128,3 +131,21 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l29 sig_type=std_logic lab=GATE}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l30 sig_type=std_logic lab=X2}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 550 -250 0 0 {name=C4
+model=cap_cmim
+w=36.5e-6
+l=36.5e-6
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 700 -250 0 0 {name=C5
+model=cap_cmim
+w=36.5e-6
+l=36.5e-6
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 550 -280 0 0 {name=l33 sig_type=std_logic lab=GATE}
+C {devices/lab_pin.sym} 550 -220 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 -280 0 0 {name=l35 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 700 -220 0 0 {name=l36 sig_type=std_logic lab=VSS}

@@ -1,0 +1,251 @@
+# Clamp trigger layout
+
+set here [file dirname [file normalize [info script]]]
+set out [file join [file dirname $here] build layout]
+file mkdir $out
+cd $out
+
+drc off
+cellname rename (UNNAMED) trigger
+load trigger
+tech unlock *
+units microns
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Via stack from metal level `from` up to `to` over one box. Each via area is
+# the box and each metal reaches 0.1 um beyond it on every side.
+proc stack {from to x1 y1 x2 y2} {
+    set metals {m1 m2 m3 m4 m5}
+    set vias {via1 via2 via3 via4}
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [lindex $metals [expr {$level - 1}]] \
+            [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        rect [lindex $vias [expr {$level - 1}]] $x1 $y1 $x2 $y2
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Generate a device and place its own origin at (x, y), since the generator
+# puts the lower-left corner of a new instance at the box instead.
+proc device {name generator x y args} {
+    box values 0 0 0 0
+    magic::gencell $generator $name {*}$args
+    set cell [instance list celldef $name]
+    if {$cell eq ""} {
+        error "$generator gave no cell for $name"
+    }
+    select cell $name
+    delete
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell child 0 0
+    identify $name
+    select clear
+    puts "trigger: placed $name ($cell) at $x $y"
+    return $cell
+}
+
+proc draw_trigger {} {
+    set width 83.0
+    set height 83.2
+    set bus 2.4
+    set pitch 0.51
+
+    # set the NMOS tops, the PMOS bottoms and the gate band between them
+    set n_top 13.2
+    set p_bottom 14.6
+    set band_low [expr {$n_top + 0.14}]
+    set band_high [expr {$p_bottom - 0.14}]
+    set bar_low 13.75
+    set bar_high 14.05
+    set tap_low 25.35
+    set tap_high 26.25
+
+    puts "trigger: placing the devices"
+    device R1 sg13g2::rhigh 1.29 41.37 w 0.5 l 76 bar 0
+    device C1 sg13g2::cap_cmim 22.25 19.85 w 36.5 l 36.5 wmax 75 lmax 75
+    device C4 sg13g2::cap_cmim 61.25 19.85 w 36.5 l 36.5 wmax 75 lmax 75
+    device C5 sg13g2::cap_cmim 61.25 58.85 w 36.5 l 36.5 wmax 75 lmax 75
+    device C2 sg13g2::cap_cmim 3.9 72.0 w 5 l 5
+    device C3 sg13g2::cap_cmim 8.3 48.1 w 5 l 5
+
+    # place each inverter as a column (stage, centre, input x, NMOS w and nf,
+    # PMOS w and nf)
+    set columns {
+        1 7.0 6.0 4 1 2 1
+        2 10.5 8.8 5 2 5 4
+        3 17.5 12.6 10 4 10 16
+    }
+    foreach {stage x_mid x_in n_w n_nf p_w p_nf} $columns {
+        set n_name M[expr {2 * $stage}]
+        set p_name M[expr {2 * $stage - 1}]
+
+        # The generator centres the device 0.095 um off its active area,
+        # away from the side that carries the gate contacts.
+        set n_y [expr {$n_top - $n_w / 2.0 + 0.095}]
+        set p_y [expr {$p_bottom + $p_w / 2.0 - 0.095}]
+        device $n_name sg13g2::sg13_lv_nmos $x_mid $n_y w $n_w l 0.13 nf $n_nf \
+            guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 100 viagate 0
+        device $p_name sg13g2::sg13_lv_pmos $x_mid $p_y w $p_w l 0.13 nf $p_nf \
+            guard 0 topc 0 botc 1 conn_gates 1 viasrc 0 viadrn 100 viagate 0
+
+        # join both gate rows into one band and drop the input onto it
+        set p_first [expr {$x_mid - $p_nf * $pitch / 2.0}]
+        set n_first [expr {$x_mid - $n_nf * $pitch / 2.0}]
+        set band_right [expr {$x_mid + max($p_nf, $n_nf) * $pitch / 2.0 + 0.1}]
+        if {$p_nf == 1} {set band_right [expr {$x_mid + 0.3}]}
+        rect m1 [expr {$x_in - 0.2}] $band_low $band_right $band_high
+        rect via1 [expr {$x_in - 0.13}] [expr {$bar_low + 0.02}] \
+            [expr {$x_in + 0.13}] [expr {$bar_high - 0.02}]
+        rect m2 [expr {$x_in - 0.2}] $bar_low [expr {$x_in + 0.2}] $bar_high
+
+        # run the drains (even stripes, on Metal2) to the bar and the sources
+        # to their rails
+        for {set k 0} {$k <= $n_nf} {incr k} {
+            set x [expr {$n_first + $k * $pitch}]
+            if {$k % 2 == 0} {
+                rect m2 [expr {$x - 0.1}] [expr {$n_top - 0.1}] [expr {$x + 0.1}] $bar_high
+            } else {
+                rect m1 [expr {$x - 0.13}] [expr {$bus - 0.1}] [expr {$x + 0.13}] \
+                    [expr {$n_top - $n_w + 0.2}]
+            }
+        }
+        for {set k 0} {$k <= $p_nf} {incr k} {
+            set x [expr {$p_first + $k * $pitch}]
+            if {$k % 2 == 0} {
+                rect m2 [expr {$x - 0.1}] $bar_low [expr {$x + 0.1}] [expr {$p_bottom + 0.1}]
+            } else {
+                rect m1 [expr {$x - 0.13}] [expr {$p_bottom + $p_w - 0.2}] \
+                    [expr {$x + 0.13}] [expr {$tap_low + 0.1}]
+            }
+        }
+        set drain_left($stage) [expr {min($p_first, $n_first) - 0.1}]
+        set drain_right($stage) [expr {$x_mid + max($p_nf, $n_nf) * $pitch / 2.0 + 0.1}]
+        set input($stage) $x_in
+    }
+
+    puts "trigger: drawing the output bars"
+    # draw DET from the resistor and each output bar on to the next input
+    rect m2 1.14 2.95 1.44 $bar_high
+    rect m2 1.14 $bar_low [expr {$input(1) + 0.2}] $bar_high
+    rect m2 $drain_left(1) $bar_low [expr {$input(2) + 0.2}] $bar_high
+    rect m2 $drain_left(2) $bar_low [expr {$input(3) + 0.2}] $bar_high
+    rect m2 $drain_left(3) $bar_low $drain_right(3) $bar_high
+
+    puts "trigger: drawing the well, the taps and the rails"
+    rect nwell 5.5 [expr {$p_bottom - 0.31}] 28.0 26.65
+    rect nsd 6.0 25.45 27.3 26.15
+    rect nsc 6.1 25.55 27.2 26.05
+    rect m1 5.8 $tap_low 27.5 $tap_high
+
+    # Draw VSS along the bottom edge over a p-tap strip, and VDD along the
+    # top edge. The vias stop short of x 30 to 40, so that the pin labels
+    # there sit on plain Metal3.
+    rect psd 0.5 0.5 [expr {$width - 0.5}] 1.9
+    rect psc 0.6 0.6 [expr {$width - 0.6}] 1.8
+    foreach {low high} [list 0.2 2.2 [expr {$height - 2.2}] [expr {$height - 0.2}]] {
+        stack 1 4 0.2 $low 29.5 $high
+        stack 1 4 40.5 $low [expr {$width - 0.2}] $high
+        foreach layer {m1 m2 m3 m4} {
+            rect $layer 29.0 [expr {$low - 0.1}] 41.0 [expr {$high + 0.1}]
+        }
+    }
+    rect m2 1.14 79.4 1.44 [expr {$height - 2.0}]
+
+    # lift the n-tap rail to a Metal3 and Metal4 strap up to VDD
+    stack 1 4 24.4 25.55 27.1 26.05
+    rect m3 24.0 $tap_low 27.5 $height
+    rect m4 24.0 $tap_low 27.5 $height
+
+    puts "trigger: connecting the capacitors"
+    # Tie the VSS plates of C1, C4, C5 and C3 together and down to the rail.
+    # Magic wants Via4 0.81 um clear of a MIM, so these vias sit on a Metal5
+    # strip below the plates.
+    rect m5 41.1 1.0 42.4 38.7
+    rect m5 42.4 38.7 80.1 40.0
+    rect m5 5.2 38.7 11.4 45.0
+    rect m5 3.4 0.1 80.1 1.0
+    rect via4 3.5 0.2 80.0 0.65
+
+    # carry C2's plate up to VDD on Metal5
+    rect m5 0.8 75.1 7.0 $height
+    rect via4 0.9 [expr {$height - 2.2}] 6.9 [expr {$height - 0.2}]
+
+    # drop C1's top plate onto DET beside the resistor
+    rect m2 0.99 6.3 1.59 7.1
+    stack 2 5 1.09 6.4 1.49 7.0
+    rect m5 0.79 6.2 1.79 7.2
+    rect via5 0.98 6.39 1.6 7.01
+    rect m6 0.48 5.9 5.0 7.6
+
+    # raise X1 and X2 on Metal3 to C2 and C3
+    rect m2 7.5 13.6 8.1 14.2
+    rect via2 7.65 13.75 7.95 14.05
+    rect m3 7.5 13.6 8.1 72.9
+    stack 3 5 7.6 71.4 8.0 72.7
+    rect m5 7.3 71.2 8.4 72.9
+    rect via5 7.49 71.74 8.11 72.36
+    rect m6 5.6 71.2 8.8 72.9
+
+    rect m2 11.95 13.6 12.45 14.2
+    rect via2 12.05 13.75 12.35 14.05
+    rect m3 11.9 13.6 12.5 48.9
+    stack 3 5 12.0 47.5 12.4 48.8
+    rect m5 11.65 47.3 12.8 49.0
+    rect via5 11.89 47.84 12.51 48.46
+    rect m6 10.0 47.3 13.2 49.0
+
+    # take GATE and C4's top plate to the Metal3 strip on the right edge
+    rect m2 18.9 13.6 $drain_right(3) 14.2
+    rect via2 19.0 13.75 21.4 14.05
+    rect m3 18.8 13.0 $width 14.8
+    rect m4 18.8 13.0 $width 14.8
+    rect via3 19.0 13.2 21.4 14.6
+    rect m3 80.4 4.0 $width 24.0
+    stack 3 5 80.6 13.3 82.4 14.5
+    rect via5 80.6 13.3 82.4 14.5
+    rect m6 79.0 12.8 82.9 15.0
+
+    # Drop C5's top plate onto VDD. This wide Metal5 keeps 0.6 um from the
+    # plate below it (M5.f).
+    rect m6 52.0 76.5 70.0 [expr {$height - 0.2}]
+    rect m5 52.0 78.35 70.0 [expr {$height - 0.1}]
+    rect via5 52.5 78.7 69.5 80.5
+    rect via4 52.5 [expr {$height - 2.2}] 69.5 [expr {$height - 0.2}]
+
+    puts "trigger: labelling the pins"
+    pin VDD m3 30.0 [expr {$height - 2.2}] 40.0 [expr {$height - 0.2}]
+    pin VSS m3 30.0 0.2 40.0 2.2
+    pin GATE m3 80.5 4.0 [expr {$width - 0.1}] 24.0
+
+    select top cell
+    puts "trigger: bounding box [box values] um"
+    drc on
+    drc check
+    drc catchup
+    puts "trigger: Magic counts [drc list count total] DRC errors"
+    drc off
+
+    # Save every cell here, because the core reads them from this folder.
+    writeall force
+    gds write trigger.gds
+}
+
+if {[catch draw_trigger message]} {
+    puts stderr "trigger: $message"
+    exit 1
+}
+puts "trigger: wrote [file join $out trigger].mag and trigger.gds"
+quit -noprompt
