@@ -14,9 +14,9 @@ CONFIG := signoff/crowbar_pad.toml
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all netlists layout test signoff clean
+.PHONY: all netlists layout extracted test signoff clean
 
-all: netlists layout
+all: netlists layout extracted
 
 netlists: $(NETLISTS)
 
@@ -60,16 +60,28 @@ $(CORE): layout/crowbar_pad_core.tcl layout/gds_fix.py $(LEAVES:%=build/layout/%
 
 layout: $(CORE)
 
+# Magic's extraction of the core with its parallel fingers merged, which the
+# locked rows simulate, since one PSP instance a finger is too slow for the
+# stress runs.
+MERGED := build/merged/crowbar_pad_core.spice
+
+$(MERGED): $(CORE) crowbar_pad/merge_fingers.py netlists
+	@mkdir -p build/merged
+	@signoff extract signoff/crowbar_pad_core.toml crowbar_pad_core
+	@python3 -m crowbar_pad.merge_fingers build/extracted/crowbar_pad_core.spice $@
+
+extracted: $(MERGED)
+
 # layout picture for the documents
 doc/layout.png: $(CORE) layout/plot.py
 	python3 layout/plot.py $(CORE) $@
 
 # pytest exits 5 when it collects nothing, which counts as a failure
-test: netlists
+test: netlists layout extracted
 	@python3 -m pytest -v tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
-signoff: netlists
+signoff: netlists layout extracted
 	signoff run $(CONFIG)
 
 clean:
