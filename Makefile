@@ -88,9 +88,9 @@ clean:
 	rm -rf build
 
 # design-review runs, each recorded in runs/
-.PHONY: review dr1 dr2 dr3 dr4 dr7 bound crossings
+.PHONY: review dr1 dr2 dr3 dr4 dr7 l2 bound crossings
 
-review: dr1 dr2 dr3 dr4 dr7
+review: dr1 dr2 dr3 dr4 dr7 l2
 
 dr1: netlists
 	signoff sim $(CONFIG) dr1_diode_rc --corner ss_hot | tee runs/dr1_diode_rc.txt
@@ -107,6 +107,10 @@ dr4: netlists
 dr7: netlists
 	signoff sim $(CONFIG) dr7_swing_linear --corner ff_hot | tee runs/dr7_swing_linear.txt
 
+# Dp1's capacitance in the leaf schematic and in the extracted core
+l2: extracted
+	signoff sim $(CONFIG) l2_dp1_cap --corner tt | tee runs/l2_dp1_cap.txt
+
 # lowest pad voltage at 1 A of any three-diode string inside the pad capacitance limit
 bound: netlists
 	signoff sim $(CONFIG) string_bound --corner ss_hot | tee runs/string_bound.txt
@@ -116,8 +120,8 @@ bound: netlists
 CROSSING_CORNERS := ss_cold ff_hot_low ff_passives_wcs ss_passives_bcs
 CROSSING_BENCHES := rf dr2_diode_channel dr4_trigger_cold powerup standby clamp_release
 
-crossings: netlists
-	@rm -f runs/crossings.txt
+crossings: netlists extracted
+	@echo "Each block's shortest bench at the crossings of the specification's ranges, on the extracted core. Every row whose bench ran is judged at each crossing, including rows whose limit belongs to one corner alone (standby_typical holds at tt)." >runs/crossings.txt
 	@for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "running $$bench at $$corner"; \
