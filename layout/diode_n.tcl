@@ -1,30 +1,10 @@
-# diode_n: the pad-to-VSS diode, drawn in Magic for IHP SG13G2.
-#
-# Gate-off sg13_hv_nmos used as an n+/p-substrate diode (xschem/diode_n.sch):
-# l as in the schematic (0.45 um), one finger of 0.9 um, 24 copies, with a
-# p-tap ring on A.
-# Ports: K (drains, to the pad) and A (gates, sources, substrate = VSS).
-#
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/diode_n.tcl
-# It writes build/layout/diode_n.mag and diode_n.gds (as make build/layout/diode_n.gds does). DIODE_N_OUT names another folder.
-#
-# Floor plan (x along the gate length, y along the finger width):
-#   6 rows of 2 islands. An island is one Activ strip D G S G D: two
-#   fingers share a source, and each keeps its own 0.34 um end drain
-#   (ad 0.306p, pd 2.48u a finger, as in the schematic).
-#   The rows are 0.25 um apart (Gat.b1) and each gate's poly runs through
-#   all rows, so only the bottom ends carry poly contacts.
-#   Bottom: poly contacts, the p-tap ring and the A bus share one Metal1 band.
-#   Top: each drain column's strip leaves over the top of the ring to the
-#   K bus above it.
+# Pad-to-VSS diode layout
+
+# Each island is D G S G D, so every finger keeps its own drain as the
+# schematic's ad and pd assume, and each gate's poly runs through all rows.
 
 set here [file dirname [file normalize [info script]]]
-if {[info exists env(DIODE_N_OUT)]} {
-    set out $env(DIODE_N_OUT)
-} else {
-    set out [file join [file dirname $here] build layout]
-}
+set out [file join [file dirname $here] build layout]
 file mkdir $out
 
 drc off
@@ -69,9 +49,8 @@ set vh     0.10   ;# half a via area (0.19 cut + 0.005 border)
 
 # K routing: the metal of the column strips over the drains (1 to 5).
 # Magic's C-only extraction of K: Metal1 4.38 fF, Metal2 4.23, Metal3 4.22,
-# Metal4 4.33, Metal5 4.48. DIODE_N_KROUTE overrides.
+# Metal4 4.33, Metal5 4.48.
 set kroute 3
-if {[info exists env(DIODE_N_KROUTE)]} {set kroute $env(DIODE_N_KROUTE)}
 set metals {m1 m2 m3 m4 m5}
 set vias   {via1 via2 via3 via4}
 set km     [lindex $metals [expr {$kroute - 1}]]

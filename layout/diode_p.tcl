@@ -1,31 +1,12 @@
-# diode_p: the string diode, drawn in Magic for IHP SG13G2.
-#
-# Gate-off sg13_hv_pmos used as a p+/n-well diode (xschem/diode_p.sch):
-# l as in the schematic (1.8 um now), 2 fingers of 2.5 um sharing one
-# drain, 40 copies, all in one n-well with an n-tap ring on K.
-# Ports: A (drains, to the pad side) and K (gates, sources, n-well).
-#
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/diode_p.tcl
-# It writes build/layout/diode_p.mag and diode_p.gds (as make build/layout/diode_p.gds does). DIODE_P_OUT names another folder.
-#
-# Floor plan (x along the gate length, y along the finger width):
-#   8 rows of 5 copies. A row is one Activ strip,
-#     S G D G S G D G S ... G D G S
-#   with 0.34 um end sources, 0.38 um shared sources and 0.38 um drains
-#   (one drain strip between two gates: ad 0.95p, pd 5.76u a copy).
-#   The rows are 0.25 um apart (Gat.b1) and each gate's poly runs through
-#   all eight rows, so only the bottom ends carry poly contacts.
-#   Bottom: poly contacts, the n-tap ring and the K bus share one Metal1 band.
-#   Top: each drain column's strip leaves the well over the top of the ring
-#   and meets the A bus outside the well.
+# String diode layout
+
+# Each gate's poly runs through all eight rows, so the poly contacts sit only
+# at the bottom, in one Metal1 band with the n-tap ring and the K bus. Each
+# drain is lifted to Metal5 by its own via stack, because Metal1 beside the
+# gates for the whole finger width adds more pad capacitance than the stack.
 
 set here [file dirname [file normalize [info script]]]
-if {[info exists env(DIODE_P_OUT)]} {
-    set out $env(DIODE_P_OUT)
-} else {
-    set out [file join [file dirname $here] build layout]
-}
+set out [file join [file dirname $here] build layout]
 file mkdir $out
 
 drc off
@@ -73,11 +54,9 @@ set vh     0.10   ;# half a via area (0.19 cut + 0.005 border, V1.a..V4.a)
 # of A (to K and substrate, l 1.8 um): Metal1 over the whole drain 15.7 fF,
 # two contacts and a stack to Metal2 11.3, Metal3 10.3, Metal4 9.8,
 # Metal5 9.7. A Metal1 strip beside the gates the whole finger width costs
-# more than the stacks; DIODE_P_AROUTE and DIODE_P_NDC override.
+# more than the stacks.
 set aroute 5
 set ndc    2
-if {[info exists env(DIODE_P_AROUTE)]} {set aroute $env(DIODE_P_AROUTE)}
-if {[info exists env(DIODE_P_NDC)]}    {set ndc $env(DIODE_P_NDC)}
 set metals {m1 m2 m3 m4 m5}
 set vias   {via1 via2 via3 via4}
 set am     [lindex $metals [expr {$aroute - 1}]]
