@@ -56,3 +56,12 @@ The string's length was cut to the shortest that keeps the swing row at 8 uA or 
 
 ### Bound on the stress figure
 `make bound` (`benches/string_bound.sp`, recorded in `runs/string_bound.txt`) sizes strings of three gate-off sg13_hv_pmos diodes at ss_hot, with lengths from 0.4 to 2.4 um and Dp2 and Dp3 one, two and four times as wide as Dp1, each scaled so that the pad reads exactly 90 fF with Dn and the well junctions in place. Each is driven with 1 A while VDD is held at 0 V, which stands for an ideal clamp, and with nothing else on the pad. The lowest pad voltage is 18.6 V, at l 0.4 um with Dp2 and Dp3 four times as wide, and the swing row would fail there. No three-diode string of this kit's cards inside the pad capacitance limit therefore reaches 7 V at 1 A. The DR1 run agrees: the string's R C is 3.5 ps at l 1.8 um and the card's own resistance gives 4.4 ps.
+
+### Clamp gate hold after the string was shortened
+With the 1.8 um string the unchanged trigger read 0.935 at ff_hot, and `stress_ps` showed the core's rail dipping by about 0.25 V in about 1 ps, behind the 0.2 Ohm rail resistance, in bursts with a period near 16 ps (the 20 ps print step showed them as 5 GHz). GATE followed the dips through the clamp's gate-drain overlap and inv3's PMOS. A stronger inv3 made it worse (0.930 with twice the width). The fix is 2 pF of MIM from GATE to VSS and 2 pF from the trigger's VDD to VSS, which leaves no latch to release. The hold is now 0.970 or more at every corner on the extracted core (0.969 in the worst ff_hot mismatch sample), the power-up peak is 8.1 uA at worst, and `clamp_release` shows GATE back at 0 within 0.25 to 0.69 us with VDD held.
+
+### Pad shorted to VSS in the first core
+The first assembly of the core failed LVS with PAD and VSS shorted through the substrate net. The Metal1 strap from the VSS strip to Dn's A band reached 0.4 um above the band and touched the Metal1 landing of Dn's first drain column. The strap is now no taller than the band. A Metal1 notch of 0.18 um beside Dp3's ring (M1.b) was fixed the same way.
+
+### Extracted stress runs too slow for CI
+Magic's netlist of the core has one PSP device a finger, 458 in all. On it `stress_ps` took 604 s at ss_hot and 794 s at ss_cold for the nine runs of one corner, and at ff_hot the nominal run and two mismatch samples had not finished after 30 minutes, because the PA and the pad ring there (about 650,000 time points). The locked rows now run on Magic's netlist with its parallel fingers merged (`make extracted`), which gives the same figures within 1 mV and 0.001 fF and takes the ff_hot runs to 204 s (`runs/stress_ps_extracted_time.txt`).
