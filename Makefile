@@ -82,6 +82,7 @@ test: netlists layout extracted
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
 signoff: netlists layout extracted
+	signoff run signoff/crowbar_pad_core.toml
 	signoff run $(CONFIG)
 
 clean:

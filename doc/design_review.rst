@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with the result of that run on the schematic.
+The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1, and a review of the layout and model plan added L1 to L3. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Results are from the extracted core unless they say otherwise.
 
 The design-review runs are Makefile targets (``make dr1`` and so on), and each records its printed result in ``runs/``.
 
@@ -18,12 +18,12 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - The string's R C product equals one diode's R C for any split of width. The card puts RJUND (5000 l/w) and RWELL (0.001 ng/w) in series with the drain junction, so a 45 fF string has at least 13 Ohm and the 1 A positive-to-VSS pulse puts 12 to 20 V on the pad, not 7 V.
      - serious
      - No extra diode resistor, since the card's network follows the drawn w, l and ng. The pad capacitance and every other row are kept, and the stress figure is made as low as they allow. The stress rows stay unmet, and are proposed as out of reach after three recorded attempts, each a different lever.
-     - ``make dr1`` (``diode_p`` at ss_hot): on-resistance from 10 to 100 mA, capacitance at the macro's bias, their product and the card's RJUND plus RWELL. Result: see ``runs/dr1_diode_rc.txt``. The junction path agrees with the card within 1%. The whole on-resistance is 22% lower than the card's value, because the channel carries part of the current (DR2). The stress attempts are in the failure log.
+     - ``make dr1`` (``diode_p`` schematic at ss_hot): on-resistance from 10 to 100 mA, capacitance at the macro's bias, their product and the card's RJUND plus RWELL. Result: see ``runs/dr1_diode_rc.txt``. At l 1.8 um the junction path agrees with the card's 55 Ohm within 2%, and the string's R C is 3.5 ps. ``make bound`` sizes every three-diode string of 0.4 to 2.4 um to exactly 90 fF, and the lowest pad voltage at 1 A is 18.6 V (``runs/string_bound.txt``). Attempts 1 to 3 are in the failure log. ``stress_ps`` reads 25.75 V at ss_hot, and the stress rows are proposed as out of reach.
    * - DR2
      - A forward-biased gate-off PMOS conducts through its channel. At the swing's peak (ff, 85 C) each string diode sits near 0.44 V forward, and a wide short device gives 3 to 30 uA against the 10 uA row.
      - serious
-     - The diode length is set by the swing row first, because the channel current falls as 1/l while RJUND rises as l. The first cut at l 0.45 um read 21.9 uA, so l is 2.4 um.
-     - ``make dr2`` (``diode_p`` forward I-V at ff_hot, channel and junction current apart), then the ``swing`` bench at ff_hot. Result: see ``runs/dr2_diode_channel.txt``. The swing row is met at 5.4 uA. The 1 uA budget in the plan is out of reach with this device.
+     - The diode length is set by the swing row first, because the channel current falls as 1/l while RJUND rises as l. The first cut at l 0.45 um read 21.9 uA. l 2.4 um read 5.4 uA, and l is now 1.8 um, the shortest that keeps the row 20% inside its limit.
+     - ``make dr2`` (``diode_p`` forward I-V at ff_hot, channel and junction current apart), then the ``swing`` bench at ff_hot. Result: see ``runs/dr2_diode_channel.txt`` (53 uA of channel current against 19 nA of junction current at 0.44 V). The swing row is met at 8.0 uA. The 1 uA budget in the plan is out of reach with this device.
    * - DR3
      - A through line gives a singular Y matrix for a shunt element, and a bench choke and the PA cascode enter the figure. A 5 nH choke reads -45 fF at 10.6 GHz and the PA adds 44 to 68 fF.
      - serious
@@ -33,12 +33,12 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - The clamp turns on too late, and the inverter chain races from cold. The pulse lifts an unclamped rail past 2.5 V about 1.5 ns in, and from an all-zero start inv2 lifts X2 as fast as inv1 lifts X1.
      - serious
      - GATE must be within 0.3 V of VDD once VDD passes 1 V. X1 is preset high and X2 low by small MIM capacitors to the rails. The presets are kept at 5 um square because larger ones turned the clamp on during a slow power-up.
-     - ``make dr4`` (``trigger`` with the clamp as load at ss_cold, 6 V/ns ramp onto 20 pF from an all-zero start) and ``gate_lag_ns`` in ``stress_ps``. Result: see ``runs/dr4_trigger_cold.txt``. The lag is 0.11 ns. In ``stress_ps`` the rail never reaches 1 V, so the lag is not measured there.
+     - ``make dr4`` (``trigger`` with the clamp as load at ss_cold, 6 V/ns ramp onto 20 pF from an all-zero start) and ``gate_lag_ns`` in ``stress_ps``. Result: see ``runs/dr4_trigger_cold.txt``. The lag is 0.17 ns with the 2 pF on GATE. In ``stress_ps`` the lag is 0.14 ns at ss_hot and 0.18 ns at ss_cold, and the rail stays below 1 V at tt and ff_hot, so it is not measured there.
    * - DR5
      - The stressed rail turns the PA cascode on through its bias resistor, and the bench would credit its current as protection.
      - serious
      - Every stress bench prints the PA's peak current. The datasheet will state the PA bias that the figures assume (gate on VDD through a kit resistor, source on VSS).
-     - ``stress_ps`` prints ``pa_peak_ma`` at every corner. Result: about 1.7 to 1.8 A, more than the 50 Ohm line can deliver. With its drain near 20 V, the PA's avalanche current forward-biases its own source junction through the card's bulk resistance, and the PA and the pad relax at about 5 GHz. Averaged over the pulse, the PA carries about half of it. This is listed as pending.
+     - ``stress_ps`` prints ``pa_peak_ma`` at every corner. Result: 1.37 A at ss_hot and 1.52 A at ff_hot, more than the 50 Ohm line can deliver. With its drain near 20 V, the PA's avalanche current forward-biases its own source junction through the card's bulk resistance, and the PA and the pad ring. The ringing does not move with the time step or the integration method (``runs/stress_ps_timestep.txt``). This is listed as pending.
    * - DR6
      - PSP's junction is linear above IMAX per finger, so fingers count like instances.
      - minor
@@ -53,24 +53,39 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - The power-up ramp ends at the standby point, so its peak includes the clamp's leakage.
      - minor
      - A power-up budget of 45 uA.
-     - ``powerup`` at every corner and at ff_hot, -40 C. Result: at most 11.4 uA (ff_hot, 85 C).
+     - ``powerup`` at every corner and at ff_hot, -40 C. Result: at most 8.1 uA (ff_hot, 85 C), and 16.8 uA at the crossing of ff devices with wcs passives at 85 C (``runs/crossings.txt``).
    * - DR9
      - The clamp was sized at a 2.0 V gate, while the hold row allows 1.8 V.
      - minor
      - Size at Vgs 1.8 V, Vds 2.0 V, ss, 85 C.
-     - A clamp I-V run gave 1.30 A for 1600 um against 1.2 A needed.
+     - A clamp I-V run on the schematic gave 1.30 A for 1600 um against 1.2 A needed.
    * - DR10
      - The thin-oxide devices are rated 1.6 V, and VDD may reach 2.5 V in a stress.
      - minor
      - The datasheet will state this as a transient assumption, and ``vdd_peak_v`` is printed.
-     - ``stress_ps`` prints ``vdd_peak_v``. Result: below 1 V at every corner, because the string passes little current to the rail.
+     - ``stress_ps`` prints ``vdd_peak_v``. Result: 1.10 V at most (ss_cold), because the string passes little current to the rail.
    * - DR11
      - The capacitance margin is thin at ss_hot.
      - minor
      - The budget is written at ss_hot.
-     - ``rf`` at every corner. Result: 67.3 fF at ss_hot, the largest.
+     - ``rf`` at every corner. Result: 55.0 fF at ss_hot, the largest.
    * - R2-1
      - The binding rows need the extracted macro, but only leaves would be extracted. With 10 fF of bus estimated and 25 fF drawn, pad_cap would read 80 fF while the layout holds 95 fF. Extracting the whole macro instead drops the n-well junctions and metal resistors, which are not drawn devices.
      - serious
-     - Not built yet. The layout will draw one core holding every device and route, with W1 and W2 as ports. Dw1 to Dw3 and the metal resistances will sit in a wrapper shared by the schematic and the extracted runs, and every row will be judged on it in a configuration of kind analog.
-     - Listed as pending until the layout is drawn.
+     - One core holds every device and route, with W1, W2 and GATE as ports. Dw1 to Dw3 and the resistance of the pad bus and the rail sit in the wrapper, which the schematic and the extracted runs share. Every locked row runs on the extracted core, and a configuration of kind analog checks DRC, LVS and one row on the core alone.
+     - ``signoff run signoff/crowbar_pad_core.toml`` (DRC, LVS, extraction, ``core_pad_cap`` at tt, ss_hot and ff_hot, the layout fault) and ``tests/test_wells.py`` (the wrapper's well area and perimeter against the drawn wells, within 2%). Result: pass.
+   * - L1
+     - The extracted core has one device a finger, 458 against 11, and the locked rows run ``stress_ps`` twelve times, so the stress runs can't fit in CI.
+     - serious
+     - The ringing was shown to be in the cards, not numerical. The locked rows run on Magic's netlist with its parallel fingers merged (``make extracted``), which keeps Magic's capacitance.
+     - ``runs/stress_ps_extracted_time.txt``. Result: on Magic's own netlist the ff_hot runs did not finish in 30 minutes. The merged netlist gives the same figures within 1 mV and 0.001 fF, and the nine ff_hot runs take 204 s.
+   * - L2
+     - The extracted devices run with ``pre_layout=0``, which drops the pre-layout overlap, so each string diode loses about a third of its capacitance, and a model fitted from the leaf schematics would miss the extracted figure.
+     - serious
+     - The pad capacitance is reported from the schematic and the extracted core side by side, and the larger is quoted. The model will take its diode terms from the extracted core.
+     - ``make l2`` (Dp1 at 0.3 V reverse, tt). Result: 69.0 fF in the leaf and 53.2 fF in the extracted core (``runs/l2_dp1_cap.txt``). At the pad the wiring more than makes up for it: 53.8 fF on the schematic and 55.0 fF extracted at ss_hot.
+   * - L3
+     - Once the core is drawn, a slip planted in a leaf schematic alone reaches no locked row.
+     - serious
+     - Planted faults go where the extracted run sees them. The layout fault drops the via stack that joins Dn to the pad bus in the core's script and is rebuilt by ``make layout``. The circuit faults are not written yet.
+     - ``[[fault]] pad_via_dropped`` in ``signoff/crowbar_pad_core.toml``. Result: caught by LVS (port PAD lacks one sg13_hv_nmos drain). The circuit faults are listed as pending.

@@ -100,7 +100,8 @@ pin VDD m4 91.0 10.0 94.0 20.0
 # the trigger's bottom bus on Metal5 under the clamp
 rect m3 -6.0 0.1 -3.0 57.0
 stack 3 5 -5.5 0.2 -3.5 0.8
-rect m5 -6.0 0.1 101.0 0.9
+rect m5 -6.0 0.1 96.5 2.9
+rect m5 96.0 0.1 101.0 0.9
 rect m3 -6.0 5.6 1.5 10.9
 rect m3 -6.0 23.0 1.5 28.3
 rect m1 -6.0 55.6 1.0 56.05

@@ -21,31 +21,33 @@ crowbar-pad is a low-capacitance ESD protection macro for the UWB transmitter ou
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run signoff/crowbar_pad.toml` on the commit that added this table. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The stress figures are circuit-level estimates, because the device models have no snapback, self-heating or well PNP.
+Every row is judged by `signoff run signoff/crowbar_pad.toml` on the extracted core in its wrapper. The extracted figures below come from `signoff sim signoff/crowbar_pad.toml BENCH --corner C` on the commit that added this table, and the schematic figures from the same command with `--schematic`. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The stress figures are circuit-level estimates, because the device models have no snapback, self-heating or well PNP.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| pad capacitance, 3.1 to 10.6 GHz | at most 90 fF | 67.3 fF (61.4 to 67.3) | ss_hot | met |
-| insertion loss at 10.6 GHz | at most 0.3 dB | 0.118 dB | ss_hot | met |
-| peak pad voltage, positive-to-VSS, 1 A | at most 7 V | 27.9 V | ss_hot | missed |
-| the same at typical | at most 7 V | 27.2 V | tt | missed |
-| the same at every corner | at most 7 V | not judged | | open |
-| clamp gate hold | at least 0.9 | not judged | | open |
-| clamp gate hold, 8 mismatch samples | at least 0.9 | 0.903 | tt | met |
-| power-up clamp peak, fast corner | at most 100 uA | 11.4 uA | ff_hot, 85 C | met |
-| power-up clamp peak, every corner | at most 100 uA | 11.4 uA | ff_hot | met |
-| mean pad current in the 3.1 GHz swing | at most 10 uA | 5.44 uA | ff_hot | met |
-| standby current, typical | at most 1 uA | 0.109 uA | tt | met |
-| standby current, fast | at most 50 uA | 6.51 uA | ff_hot | met |
-| model against transistors | at most 10% | no model yet | | open |
+| Row | Limit | Extracted | Schematic | Where | Status |
+|---|---|---|---|---|---|
+| pad capacitance, 3.1 to 10.6 GHz | at most 90 fF | 54.98 fF | 53.77 fF | ss_hot | met |
+| insertion loss at 10.6 GHz | at most 0.3 dB | 0.0833 dB | 0.0821 dB | ss_hot | met |
+| peak pad voltage, positive-to-VSS, 1 A | at most 7 V | 25.75 V | 26.08 V | ss_hot | missed |
+| the same at typical | at most 7 V | 24.98 V | 25.30 V | tt | missed |
+| the same at every corner | at most 7 V | 25.75 V | 26.08 V | ss_hot | missed |
+| clamp gate hold | at least 0.9 | 0.970 | 0.971 | ff_hot | met |
+| clamp gate hold, 8 mismatch samples | at least 0.9 | 0.99997 | 0.975 | tt | met |
+| power-up clamp peak, fast corner | at most 100 uA | 8.14 uA | 8.16 uA | ff_hot, 85 C | met |
+| power-up clamp peak, every corner | at most 100 uA | 8.14 uA | 8.16 uA | ff_hot | met |
+| mean pad current in the 3.1 GHz swing | at most 10 uA | 8.02 uA | 7.58 uA | ff_hot | met |
+| standby current, typical | at most 1 uA | 0.108 uA | 0.109 uA | tt | met |
+| standby current, fast | at most 50 uA | 6.51 uA | 6.51 uA | ff_hot | met |
+| model against transistors | at most 10% | no model yet | | | open |
 
-Two rows are not judged by the sign-off. Their stress bench leaves VDD unpowered, as the specification requires, and the sign-off stops a row that runs at several supply voltages with a deck that never uses the corner's supply unless the row's reason says so. The rows are locked, so the reason can't be added here. Run at one corner at a time (`signoff sim signoff/crowbar_pad.toml stress_ps --corner C`), the clamp gate hold reads 0.904 at tt, 0.920 at ss_hot and 0.918 at ss_cold, and misses at ff_hot with 0.891.
+The pad capacitance is 50.4 to 55.0 fF extracted over the corners and 50.0 to 53.8 fF on the schematic, so extraction adds 0.4 to 1.2 fF at the pad. The larger, extracted figure is the one to quote. The extracted devices lose the kit's pre-layout overlap capacitance, which takes Dp1 from 69.0 fF in the leaf to 53.2 fF in the core at 0.3 V reverse (`make l2`), and the drawn wiring makes up the difference. The stretch rows read 54.98 fF against 70 fF (met) and, at ss_hot, 30.2 V positive-to-VDD, 12.5 V negative-to-VSS and 14.3 V negative-to-VDD against 7 V (missed).
 
-The string can't carry the 1 A positive-to-VSS pulse at 7 V inside the capacitance limit (design review DR1), and the diode length needed for the swing row makes it worse. In `stress_ps` at tt the clamp fires and carries the 88 mA that the string delivers to VDD, which stays below 1 V. Averaged from 12 to 30 ns, the PA cascode carries about half of the pulse, and the n-well junction under the first string diode, which breaks down near 10.7 V, carries most of the rest. The PA's drain then sits near 20 V, where its avalanche current forward-biases its own source junction through the card's bulk resistance. The pad and the PA relax at about 5 GHz, so the PA's printed peak current exceeds what the 50 Ohm line can deliver. Both are recorded in `doc/failures.md` and listed in `signoff/pending`.
+The string can't carry the 1 A positive-to-VSS pulse at 7 V inside the capacitance limit (design review DR1). A sweep of every three-diode string of 0.4 to 2.4 um, sized to exactly 90 fF, reaches 18.6 V at best with VDD held at 0 V (`make bound`), and the swing row fixes the string's W/l. In `stress_ps` the clamp fires, but the string passes little current to VDD, which peaks near 1 V. The n-well junction under Dp1 breaks down near 10.7 V and takes most of what the macro draws, and the PA cascode carries much of the pulse. At ff_hot the pad and the PA ring, which belongs to the device cards and not to the time step. The three attempts on the stress figure and the bound are in `doc/failures.md`, and the stress rows are listed in `signoff/pending`.
+
+The crossings of the specification's ranges (slow and cold, ff at 85 C and 1.08 V, ff devices with wcs passives at -40 C and ss devices with bcs passives at 85 C) were run with `make crossings` on the extracted core. Every block works there, and every row that applies there is met (`runs/crossings.txt`). The largest power-up peak, 16.8 uA, is at ff devices with wcs passives, 85 C.
 
 ## Running it
 
-You need the tools that the project calls, as installed on the chip machines: xschem, ngspice with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`, which judges every row. The Python packages are numpy, scipy, scikit-rf, matplotlib and pytest (`python3 -m pip install numpy scipy scikit-rf matplotlib pytest`).
+You need the tools that the project calls, as installed on the chip machines: xschem, Magic, ngspice with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`, which judges every row. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest and klayout (`python3 -m pip install numpy scipy scikit-rf matplotlib pytest klayout`).
 
 Run the tests with
 
@@ -59,31 +61,50 @@ and the sign-off with
 make signoff
 ```
 
-Both netlist the xschem leaves into `build/` first. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which also lists every part of the specification not built yet. `.ci/run` installs the packages, builds from source, runs both and prints the pending list.
+Both netlist the xschem leaves into `build/`, draw the layout into `build/layout/` and write the extracted core into `build/merged/` first. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which also lists every part of the specification not built yet. `.ci/run` installs the packages, builds from source, runs both and prints the pending list.
 
-While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4` and `make dr7`, and each records what it printed in `runs/`.
+While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. Each records what it printed in `runs/`. `make doc/layout.png` draws the layout picture.
 
 ## Design notes
 
-The string diodes are gate-off sg13_hv_pmos devices, 2 fingers of 2.5 um at l 2.4 um in 40 copies, each in its own n-well. A forward-biased gate-off PMOS conducts through its channel, because the anode acts as its source. At the swing's peak (0.44 V forward per diode, ff, 85 C) this channel current sets the swing row, so l is 2.4 um rather than the kit minimum. The series resistance of each diode is the card's own RJUND and RWELL, which follow the drawn w, l and ng, so no extra resistor is added. Dn is a gate-off sg13_hv_nmos, 0.9 um in 24 copies.
+The string diodes are gate-off sg13_hv_pmos devices, 2 fingers of 2.5 um at l 1.8 um in 40 copies, each in its own n-well. A forward-biased gate-off PMOS conducts through its channel, because the anode acts as its source. At the swing's peak (0.44 V forward per diode, ff, 85 C) this channel current sets the swing row, so l is the shortest that keeps the row 20% inside its limit. The series resistance of each diode is the card's own RJUND and RWELL (55 Ohm), which follow the drawn w, l and ng, so no extra resistor is added. Dn is a gate-off sg13_hv_nmos, 0.9 um in 24 copies.
 
-The trigger's rhigh (0.5 by 76 um) and 2 pF of MIM give a time constant of 294 ns (ff, 85 C) to 795 ns (ss, -40 C). Small MIM capacitors preset X1 high and X2 low, so the clamp gate follows VDD from a cold start. The clamp is 1600 um of sg13_lv_nmos at l 0.13 um in 160 fingers, which gives 1.3 A at Vgs 1.8 V and Vds 2.0 V at ss, 85 C. VDD may rise above the thin-oxide rating of 1.6 V during a stress. This is a transient assumption.
+The trigger's rhigh (0.5 by 76 um) and 2 pF of MIM give a time constant of 293 ns (ff, 85 C) to 794 ns (ss, -40 C). Small MIM capacitors preset X1 high and X2 low, so the clamp gate follows VDD from a cold start. A 2 pF MIM from GATE to VSS and another from the trigger's VDD to VSS keep the gate at 0.97 of the rail or more while the rail rings during a stress. The trigger has no latch, and with VDD held at its supply the clamp turns off 0.25 to 0.69 us after an event (`clamp_release`). The clamp is 1600 um of sg13_lv_nmos at l 0.13 um in 160 fingers, which gives 1.3 A at Vgs 1.8 V and Vds 2.0 V at ss, 85 C on the schematic. VDD may rise above the thin-oxide rating of 1.6 V during a stress. This is a transient assumption.
 
-Each diode's junction area and perimeter are given explicitly in the schematic. The n-well junctions to the substrate (Dw1 to Dw3) use the kit's `dsub_2kv_mod` with the planned well's area and perimeter, because the MOS model stops at the well and extraction gives no well junction. The pad bus, the well links and the rail carry estimated resistance and capacitance.
+The wrapper `spice/crowbar_pad.spice` holds the drawn core and what extraction can't give. The n-well junctions to the substrate (Dw1 to Dw3) use the kit's `dsub_2kv_mod` with the drawn well's area (595.85 um2) and perimeter (97.64 um), because the MOS model stops at the well and extraction gives no well junction. `tests/test_wells.py` checks these against the GDS. The pad bus from the bond pad to the core (0.5 Ohm) and the rail to the core (0.2 Ohm) are estimates. A resistor inside the core would short one drawn net in LVS, so the routes inside the core carry no resistor. Their resistance from the drawn squares, at the extraction deck's 88 mOhm per square for Metal2 to Metal5, is:
+
+| Route | Drawn | Resistance |
+|---|---|---|
+| PAD, TopMetal2 pin to Dn and to Dp1 | Metal5, 2 um wide, 3 um to Dn | under 0.2 Ohm |
+| W1, Dp1 to Dp2 | Metal3, 2 um wide, 27.5 um | 1.2 Ohm |
+| W2, Dp2 to Dp3 | Metal3, 2 um wide, 22.5 um | 1.0 Ohm |
+| VDD, Dp3 to the clamp's upper drain bus | Metal4, 3 um wide, 10 um | 0.3 Ohm |
+| VDD, between the clamp's two drain buses | Metal4, 3 um wide, 29 um | 0.85 Ohm |
+| VDD, to the trigger | Metal4, 3 um wide, 50 um | 1.5 Ohm |
+| VSS, between the clamp's two source buses | Metal3, 3 um wide, 18 um | 0.5 Ohm |
+| VSS, to Dn | Metal3, 3 um wide, 30 um | 0.9 Ohm |
+| VSS, to the trigger | Metal5, 2.8 um wide, 97 um | 3.1 Ohm |
+| GATE, between the clamp's two gate plates | Metal5, 3.2 um wide, 89 um | 2.4 Ohm |
+| clamp drain and source buses, each | Metal1 to Metal4, 5 by 87 um | 0.40 and 0.55 Ohm end to end |
 
 ## Layout
 
-No cell is drawn yet. The binding rows hold after extraction, so the layout will draw one core that holds every device and route, with the well links W1 and W2 as ports, and extract it whole. The n-well junctions (Dw1 to Dw3) and the metal resistances, which extraction can't give, will sit in a wrapper that the schematic and the extracted runs share. Every row is then judged on the extracted core in a configuration of kind analog. Judging only the leaves would leave the pad bus and the well links as estimates, and extracting the whole macro without the wrapper would drop the well capacitance and the rail resistance.
+![core layout](doc/layout.png)
+
+One Magic Tcl script a cell draws the layout (`layout/`), and `layout/crowbar_pad_core.tcl` places the four leaves and routes the core. The core is 186 by 83 um (15,448 um2), with its ports PAD (TopMetal2), VDD (Metal4), VSS (Metal3), W1 and W2 (Metal3) and GATE (Metal5) labelled in the top cell. Each string diode sits in its own n-well inside an n-tap ring, and Dn sits in a p-tap ring about 2 um from Dp1's well. No guard ring is drawn beyond these tap rings. The diodes are painted layer by layer, so that each gate's poly runs through all rows and each drain is lifted to Metal5 by its own via stack. The clamp and the trigger use Magic's device generators. The clamp's drain and source are bussed on both sides of the array and the gate is fed from both ends. Magic writes the rhigh without its nSD and EXTBlock markers, so `layout/gds_fix.py` adds them to the GDS.
+
+The core is extracted whole, with capacitance only, and judged on its own by `signoff/crowbar_pad_core.toml` (DRC, LVS, extraction and the pad capacitance at tt, ss_hot and ff_hot), which also checks each leaf. The locked rows in `signoff/crowbar_pad.toml` simulate Magic's netlist of the core with its parallel fingers merged (`make extracted`), because one PSP instance a finger made the stress runs too slow for CI. The merged netlist gives the same figures within 1 mV and 0.001 fF (`runs/stress_ps_extracted_time.txt`). The extracted devices run with the kit's `pre_layout=0`, and Magic adds no gate-to-contact fringe back, so the extracted string diodes have less capacitance than the schematic's. A planted fault leaves out the via stack between Dn and the pad bus, and LVS catches it.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf schematics: `diode_p`, `diode_n`, `trigger`, `clamp` |
-| `spice/crowbar_pad.spice` | the macro, hand-written above the leaves, with the n-well junctions and estimated wiring |
-| `benches/` | ngspice testbenches, one a figure group, and the PA cascode load |
-| `crowbar_pad/` | Python: the pad admittance measurement (`rf.py`) and its post script |
-| `tests/` | pytest tests, with their input files in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `runs/` | recorded output of the design-review runs |
-| `doc/` | the design review table and the failure log |
+| `spice/` | the core (`crowbar_pad_core.spice`), hand-written above the leaves, and its wrapper (`crowbar_pad.spice`) with the n-well junctions and the outer resistances |
+| `layout/` | Magic Tcl scripts, one a cell and one for the core, the rhigh marker fix and the layout picture script |
+| `benches/` | ngspice testbenches, one a figure group, the PA cascode load and the crossing corners |
+| `crowbar_pad/` | Python: the pad admittance measurement (`rf.py`), its post script and the finger merge of the extracted netlist |
+| `tests/` | pytest tests, with their input files in `tests/cases/` and the planted fault in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `runs/` | recorded output of the design-review runs, the stress bound, the crossings and the timing of the extracted runs |
+| `doc/` | the design review table, the failure log and the layout picture (made by `make doc/layout.png`) |
