@@ -41,7 +41,7 @@ build/layout/%.gds: layout/%.tcl | build
 	@test -s $@ || { echo "Magic wrote no GDS for $*"; cat build/layout/$*.log; exit 1; }
 
 # Magic leaves the rhigh's marker layers out, so add them.
-build/layout/trigger.gds: layout/trigger.tcl layout/gds_fix.py | build
+build/layout/trigger.gds: layout/trigger.tcl layout/shapes.tcl layout/gds_fix.py | build
 	@mkdir -p build/layout
 	@echo "drawing trigger"
 	@$(MAGIC) $< </dev/null >build/layout/trigger.log 2>&1 || { cat build/layout/trigger.log; exit 1; }
@@ -53,7 +53,7 @@ build/layout/diode_n.gds: xschem/diode_n.sch
 
 # Draw the core from the leaf cells, then add the marker layers that Magic
 # leaves out of the rhigh.
-$(CORE): layout/crowbar_pad_core.tcl layout/gds_fix.py $(LEAVES:%=build/layout/%.gds)
+$(CORE): layout/crowbar_pad_core.tcl layout/shapes.tcl layout/gds_fix.py $(LEAVES:%=build/layout/%.gds)
 	@echo "drawing crowbar_pad_core"
 	@$(MAGIC) $< </dev/null >build/layout/crowbar_pad_core.log 2>&1 || { cat build/layout/crowbar_pad_core.log; exit 1; }
 	@python3 layout/gds_fix.py build/layout/crowbar_pad_core.raw.gds $@
