@@ -23,8 +23,8 @@ xpa pad vdd 0 vdd pa_cascode
 
 .control
 * The VSS pin carries the clamp's drain current plus the trigger's own
-* current and the charging of the detector and well capacitances, so its
-* peak bounds the clamp current from above.
+* current and the charging of its MIM capacitors and the wells, so its peak
+* bounds the clamp current from above.
 save v(vdd) v(xdut.gate) i(vidd) i(vipad) i(vivss)
 tran 10n 15u
 
