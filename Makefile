@@ -65,16 +65,12 @@ layout: $(CORE)
 # stress runs.
 MERGED := build/merged/crowbar_pad_core.spice
 
-$(MERGED): $(CORE) crowbar_pad/merge_fingers.py netlists
+$(MERGED): $(CORE) crowbar_pad/merge_fingers.py $(NETLISTS)
 	@mkdir -p build/merged
 	@signoff extract signoff/crowbar_pad_core.toml crowbar_pad_core
 	@python3 -m crowbar_pad.merge_fingers build/extracted/crowbar_pad_core.spice $@
 
 extracted: $(MERGED)
-
-# layout picture for the documents
-doc/layout.png: $(CORE) layout/plot.py
-	python3 layout/plot.py $(CORE) $@
 
 # pytest exits 5 when it collects nothing, which counts as a failure
 test: netlists layout extracted
@@ -132,3 +128,123 @@ crossings: netlists extracted
 	  done; \
 	done
 	@cat runs/crossings.txt
+
+# pad capacitance model against the extracted macro at each corner, with the
+# tables for the datasheet's plots
+MODEL_CORNERS := tt ss_hot ss_cold ff_hot
+
+.PHONY: model
+
+model: extracted
+	@echo "The model against the extracted macro, from signoff sim $(CONFIG) model, written by make model." >runs/model.txt
+	@for corner in $(MODEL_CORNERS); do \
+	  echo "running model at $$corner"; \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner | tee -a runs/model.txt || exit 1; \
+	done
+	@for table in model_cap model_bias model_leakage; do \
+	  { echo "# written by make model from signoff sim $(CONFIG) model at $(MODEL_CORNERS)"; \
+	    head -n 1 build/model/tt/spec/model/tt/$$table.csv; \
+	    for corner in $(MODEL_CORNERS); do tail -n +2 build/model/$$corner/spec/model/$$corner/$$table.csv; done; \
+	  } >runs/$$table.csv; \
+	done
+	@echo "wrote runs/model.txt, runs/model_cap.csv, runs/model_bias.csv and runs/model_leakage.csv"
+
+# stress-level sweeps, Touchstone views, power-up record and datasheet plots,
+# run outside CI from benches/sweeps.toml
+SWEEPS := benches/sweeps.toml
+SWEEP_JOBS := 4
+TLP_CORNERS := tt ss_hot
+TLP_VARIANTS := macro kit macro_no_pa kit_no_pa
+
+.PHONY: tlp rail_stress kit_compare touchstone powerup_record plots
+
+# protection and PA settings, modes and line amplitudes (V) of each variant
+TLP_SETTINGS_macro := --at protection=0 --at pa=1
+TLP_SETTINGS_kit := --at protection=1 --at pa=1
+TLP_SETTINGS_macro_no_pa := --at protection=0 --at pa=0
+TLP_SETTINGS_kit_no_pa := --at protection=1 --at pa=0
+TLP_WORDS_macro := the macro with the PA cascode on the pad
+TLP_WORDS_kit := the kit pad diodes with the project's trigger and clamp, PA cascode on the pad
+TLP_WORDS_macro_no_pa := the macro alone, no PA cascode
+TLP_WORDS_kit_no_pa := the kit pad diodes with the project's trigger and clamp, no PA cascode
+TLP_MODES_macro := 1 2 3 4
+TLP_MODES_kit := 1 2 3 4
+TLP_MODES_macro_no_pa := 1
+TLP_MODES_kit_no_pa := 1
+TLP_AMPLITUDES_macro_1 := 5,10,20,30,40,50,60,70,75,77
+TLP_AMPLITUDES_macro_2 := 10,20,30,40,50,60,70,80,90,95
+TLP_AMPLITUDES_macro_3 := 5,10,20,30,40,50,60,65,70
+TLP_AMPLITUDES_macro_4 := 5,10,20,30,40,50,60,65,70
+TLP_AMPLITUDES_kit_1 := 5,10,20,30,40,50,55,60,65,70
+TLP_AMPLITUDES_kit_2 := 5,10,20,30,40,50,55,60,65,70
+TLP_AMPLITUDES_kit_3 := 5,10,20,30,40,50,55,60,65,70
+TLP_AMPLITUDES_kit_4 := 5,10,20,30,40,50,55,60,65,70
+TLP_AMPLITUDES_macro_no_pa_1 := 10,20,30,40,50,60,70,80,90,100
+TLP_AMPLITUDES_kit_no_pa_1 := 5,10,20,30,40,50,55,60,65,70
+
+# Sweep one variant at one corner, one signoff call a mode. A failed run is
+# kept, and the record lists what stopped it.
+tlp_sweep = \
+	echo "sweeping $(1) at $(2)"; start=$$SECONDS; \
+	echo "TLP-style sweep of $(TLP_WORDS_$(1)) at $(2), made by make tlp" >runs/tlp_$(1)_$(2).txt; \
+	$(foreach mode,$(TLP_MODES_$(1)), \
+	  signoff sim $(SWEEPS) tlp --corner $(2) -j $(SWEEP_JOBS) --at mode=$(mode) \
+	    --at amplitude=$(TLP_AMPLITUDES_$(1)_$(mode)) $(TLP_SETTINGS_$(1)) \
+	    --out build/sweeps/tlp_$(1)_$(2)_$(mode) >>runs/tlp_$(1)_$(2).txt 2>&1 \
+	    || echo "mode $(mode): signoff sim exited with $$?" >>runs/tlp_$(1)_$(2).txt;) \
+	python3 -m crowbar_pad.records tlp runs/tlp_$(1)_$(2).csv --variant "$(TLP_WORDS_$(1))" \
+	  $(foreach mode,$(TLP_MODES_$(1)),build/sweeps/tlp_$(1)_$(2)_$(mode)) \
+	  | tee -a runs/tlp_$(1)_$(2).txt || exit 1; \
+	echo "$(1) at $(2) took $$((SECONDS - start)) s" | tee -a runs/tlp_$(1)_$(2).txt;
+
+tlp: netlists extracted
+	@mkdir -p runs build/sweeps
+	@$(foreach corner,$(TLP_CORNERS),$(foreach variant,$(TLP_VARIANTS),$(call tlp_sweep,$(variant),$(corner))))
+
+# VDD pulsed against VSS at 0.5 and 1 A, macro and kit pair
+rail_stress: netlists extracted
+	@mkdir -p runs build/sweeps
+	@start=$$SECONDS; \
+	echo "Rail stress at $(TLP_CORNERS), made by make rail_stress" >runs/rail_stress.txt; \
+	for corner in $(TLP_CORNERS); do \
+	  signoff sim $(SWEEPS) rail_stress --corner $$corner -j $(SWEEP_JOBS) --at current=0.5,1 --at protection=0,1 \
+	    --out build/sweeps/rail_stress_$$corner >>runs/rail_stress.txt 2>&1 \
+	    || echo "$$corner: signoff sim exited with $$?" >>runs/rail_stress.txt; \
+	done; \
+	python3 -m crowbar_pad.records rail runs/rail_stress.csv $(TLP_CORNERS:%=build/sweeps/rail_stress_%) \
+	  | tee -a runs/rail_stress.txt || exit 1; \
+	echo "rail stress took $$((SECONDS - start)) s" | tee -a runs/rail_stress.txt
+
+
+# Capacitance, swing and pad voltage at 1 A of the kit pair beside the macro.
+# It reads the TLP-style records, so run make tlp first.
+kit_compare: netlists extracted
+	@mkdir -p runs build/sweeps
+	@start=$$SECONDS; \
+	signoff sim $(CONFIG) rf --corner tt,ss_hot,ss_cold,ff_hot -j $(SWEEP_JOBS) --out build/sweeps/rf || exit 1; \
+	signoff sim $(SWEEPS) rf_kit --corner tt,ss_hot,ss_cold,ff_hot -j $(SWEEP_JOBS) --out build/sweeps/rf_kit || exit 1; \
+	signoff sim $(CONFIG) swing --corner ff_hot --out build/sweeps/swing || exit 1; \
+	signoff sim $(SWEEPS) swing_kit --corner ff_hot --out build/sweeps/swing_kit || exit 1; \
+	python3 -m crowbar_pad.records compare runs/kit_compare.txt --rf build/sweeps/rf --rf-kit build/sweeps/rf_kit \
+	  --swing build/sweeps/swing --swing-kit build/sweeps/swing_kit || exit 1; \
+	echo "kit comparison took $$((SECONDS - start)) s"
+
+# one-port views of the extracted macro at each corner, not committed
+touchstone: netlists extracted
+	@mkdir -p build/views
+	@for corner in tt ss_hot ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) rf --corner $$corner --out build/touchstone/$$corner || exit 1; \
+	  cp build/touchstone/$$corner/spec/rf/$$corner/pad.s1p build/views/crowbar_pad_$$corner.s1p || exit 1; \
+	  echo "wrote build/views/crowbar_pad_$$corner.s1p"; \
+	done
+
+# power-up waveforms at the fast corner, decimated for the datasheet
+powerup_record: netlists extracted
+	@mkdir -p runs
+	signoff sim $(SWEEPS) powerup_record --corner ff_hot --out build/sweeps/powerup_record | tee runs/powerup_record.txt
+	python3 -m crowbar_pad.records powerup runs/powerup_ff_hot.csv \
+	  build/sweeps/powerup_record/spec/powerup_record/ff_hot/powerup.dat --corner ff_hot
+
+# datasheet plots from the records in runs/ and the drawn core
+plots: $(CORE)
+	python3 -m crowbar_pad.plots --runs runs --doc doc --layout $(CORE)

@@ -37,7 +37,7 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
    * - DR5
      - The stressed rail turns the PA cascode on through its bias resistor, and the bench would credit its current as protection.
      - serious
-     - Every stress bench prints the PA's peak current. The datasheet will state the PA bias that the figures assume (gate on VDD through a kit resistor, source on VSS).
+     - Every stress bench prints the PA's peak current. The datasheet states the PA bias that the figures assume (gate on VDD through a kit resistor, source on VSS).
      - ``stress_ps`` prints ``pa_peak_ma`` at every corner. Result: 1.37 A at ss_hot and 1.52 A at ff_hot, more than the 50 Ohm line can deliver. With its drain near 20 V, the PA's avalanche current forward-biases its own source junction through the card's bulk resistance, and the PA and the pad ring. The ringing does not move with the time step or the integration method (``runs/stress_ps_timestep.txt``). This is listed as pending.
    * - DR6
      - PSP's junction is linear above IMAX per finger, so fingers count like instances.
@@ -62,8 +62,8 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
    * - DR10
      - The thin-oxide devices are rated 1.6 V, and VDD may reach 2.5 V in a stress.
      - minor
-     - The datasheet will state this as a transient assumption, and ``vdd_peak_v`` is printed.
-     - ``stress_ps`` prints ``vdd_peak_v``. Result: 1.10 V at most (ss_cold), because the string passes little current to the rail.
+     - The datasheet states this as a transient assumption, and ``vdd_peak_v`` is printed.
+     - ``stress_ps`` prints ``vdd_peak_v``. Result: 1.10 V at most (ss_cold), because the string passes little current to the rail. The clamp's own rail stress at 1 A (``make rail_stress``) takes the rail to 1.54 V at tt and 1.76 V at ss_hot (``runs/rail_stress.txt``).
    * - DR11
      - The capacitance margin is thin at ss_hot.
      - minor
@@ -82,10 +82,10 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
    * - L2
      - The extracted devices run with ``pre_layout=0``, which drops the pre-layout overlap, so each string diode loses about a third of its capacitance, and a model fitted from the leaf schematics would miss the extracted figure.
      - serious
-     - The pad capacitance is reported from the schematic and the extracted core side by side, and the larger is quoted. The model will take its diode terms from the extracted core.
-     - ``make l2`` (Dp1 at 0.3 V reverse, tt). Result: 69.0 fF in the leaf and 53.2 fF in the extracted core (``runs/l2_dp1_cap.txt``). At the pad the wiring more than makes up for it: 53.8 fF on the schematic and 55.0 fF extracted at ss_hot.
+     - The pad capacitance is reported from the schematic and the extracted core side by side, and the larger is quoted. The model takes its diode terms from block runs of the extracted core, whose W1 and W2 are ports.
+     - ``make l2`` (Dp1 at 0.3 V reverse, tt). Result: 69.0 fF in the leaf and 53.2 fF in the extracted core (``runs/l2_dp1_cap.txt``). At the pad the wiring more than makes up for it: 53.8 fF on the schematic and 55.0 fF extracted at ss_hot. The model bench reads 0.32 to 0.47% from the extracted macro at the four corners (``make model``, ``runs/model.txt``).
    * - L3
      - Once the core is drawn, a slip planted in a leaf schematic alone reaches no locked row.
      - serious
-     - Planted faults go where the extracted run sees them. The layout fault drops the via stack that joins Dn to the pad bus in the core's script and is rebuilt by ``make layout``. The circuit faults are not written yet.
-     - ``[[fault]] pad_via_dropped`` in ``signoff/crowbar_pad_core.toml``. Result: caught by LVS (port PAD lacks one sg13_hv_nmos drain). The circuit faults are listed as pending.
+     - Planted faults go where the extracted run sees them. The layout fault drops the via stack that joins Dn to the pad bus in the core's script and is rebuilt by ``make layout``. Each circuit fault patches a leaf schematic and its layout script alike, and its build step draws and extracts the core again (``make layout extracted``).
+     - ``[[fault]] pad_via_dropped`` in ``signoff/crowbar_pad_core.toml``, caught by LVS (port PAD lacks one sg13_hv_nmos drain). ``[[fault]] dn_width_typed`` (Dn's finger width typed 9 um for 0.9 um) and ``[[fault]] detector_resistor_wide`` (the detector rhigh typed 5 um wide for 0.5 um) in ``signoff/crowbar_pad.toml``. In scratch copies at ss_hot the first read 178.1 fF on the pad capacitance row and moved the model's pad capacitance to 177.8 fF, and the second read a gate hold of 0.008. Result in CI: see the faults check of ``signoff run signoff/crowbar_pad.toml``.

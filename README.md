@@ -1,6 +1,8 @@
 # crowbar-pad
 
-crowbar-pad is a low-capacitance ESD protection macro for the UWB transmitter output pad of a wireless microcontroller on IHP SG13G2. It adds at most 90 fF to the pad from 3.1 to 10.6 GHz. The pad sees a string of three p+/n-well diodes to VDD and one n+/p-substrate diode to VSS. Each diode is the drain junction of a gate-off sg13_hv device, because the pad swings from 0 to twice VDD. Positive stress is carried through the string onto VDD, where an RC-triggered thin-oxide NMOS clamp takes it to VSS. The trigger sits between the rails, so it adds no load to the pad.
+crowbar-pad is a low-capacitance ESD protection macro for the UWB transmitter output pad of a wireless microcontroller on IHP SG13G2. It adds at most 90 fF to the pad from 3.1 to 10.6 GHz. The pad sees a string of three p+/n-well diodes to VDD and one n+/p-substrate diode to VSS. Each diode is the drain junction of a gate-off sg13_hv device, because the pad swings from 0 to twice VDD. Positive stress is carried through the string onto VDD, where an RC-triggered thin-oxide NMOS clamp takes it to VSS. The trigger sits between the rails, so it adds no load to the pad. The macro has no logic, so it has no logic bench or flow.
+
+The datasheet, `doc/datasheet.md`, tells you how to place and use the macro and gives every figure with the run that made it.
 
 ```
     PAD ──┬─────────────┬──────────────────────────────────┐
@@ -37,7 +39,7 @@ Every row is judged by `signoff run signoff/crowbar_pad.toml` on the extracted c
 | mean pad current in the 3.1 GHz swing | at most 10 uA | 8.02 uA | 7.58 uA | ff_hot | met |
 | standby current, typical | at most 1 uA | 0.108 uA | 0.109 uA | tt | met |
 | standby current, fast | at most 50 uA | 6.51 uA | 6.51 uA | ff_hot | met |
-| model against transistors | at most 10% | no model yet | | | open |
+| model against the extracted macro | at most 10% | 0.47% | | ss_hot | met |
 
 The pad capacitance is 50.4 to 55.0 fF extracted over the corners and 50.0 to 53.8 fF on the schematic, so extraction adds 0.4 to 1.2 fF at the pad. The larger, extracted figure is the one to quote. The extracted devices lose the kit's pre-layout overlap capacitance, which takes Dp1 from 69.0 fF in the leaf to 53.2 fF in the core at 0.3 V reverse (`make l2`), and the drawn wiring makes up the difference. The stretch rows read 54.98 fF against 70 fF (met) and, at ss_hot, 30.2 V positive-to-VDD, 12.5 V negative-to-VSS and 14.3 V negative-to-VDD against 7 V (missed).
 
@@ -63,7 +65,7 @@ make signoff
 
 Both netlist the xschem leaves into `build/`, draw the layout into `build/layout/` and write the extracted core into `build/merged/` first. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which also lists every part of the specification not built yet. `.ci/run` installs the packages, builds from source, runs both and prints the pending list.
 
-While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. Each records what it printed in `runs/`. `make doc/layout.png` draws the layout picture.
+While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. The model against the extracted macro is `make model`, and the stress-level sweeps are `make tlp`, `make rail_stress`, `make kit_compare` and `make powerup_record`, run from `benches/sweeps.toml` outside CI. Each records what it printed in `runs/`. `make plots` draws the datasheet's pictures from those records, and `make touchstone` writes the extracted macro's one-port views into `build/views/`.
 
 ## Design notes
 
@@ -95,6 +97,12 @@ One Magic Tcl script a cell draws the layout (`layout/`), and `layout/crowbar_pa
 
 The core is extracted whole, with capacitance only, and judged on its own by `signoff/crowbar_pad_core.toml` (DRC, LVS, extraction and the pad capacitance at tt, ss_hot and ff_hot), which also checks each leaf. The locked rows in `signoff/crowbar_pad.toml` simulate Magic's netlist of the core with its parallel fingers merged (`make extracted`), because one PSP instance a finger made the stress runs too slow for CI. The merged netlist gives the same figures within 1 mV and 0.001 fF (`runs/stress_ps_extracted_time.txt`). The extracted devices run with the kit's `pre_layout=0`, and Magic adds no gate-to-contact fringe back, so the extracted string diodes have less capacitance than the schematic's. A planted fault leaves out the via stack between Dn and the pad bus, and LVS catches it.
 
+## Model
+
+`crowbar_pad/model.py` gives the pad capacitance against bias and frequency, the leakage against temperature and the clamp's turn-on. The `model` bench (`crowbar_pad/model_bench.py`) runs the block decks in `benches/model/` on the extracted core at each corner, fits the model's parameters to them and prints `cap_error_pct`, the largest difference of the model's pad capacitance from the macro's own `rf` figure over 3.1 to 10.6 GHz. It reads 0.32 to 0.47% over the four corners (`make model`, `runs/model.txt`). The diode terms come from the extracted core rather than the leaves, because the extracted devices run without the kit's pre-layout overlap. The model's other figures are in the datasheet.
+
+Two planted circuit faults are judged in `signoff/crowbar_pad.toml`, each patched into a copy with its leaf schematic and its layout script alike, then drawn and extracted again. One types Dn's finger width as 9 um for 0.9 um, which moves the model's pad capacitance from 54.9 to 177.8 fF at ss_hot and fails the pad capacitance row. The other types the detector resistor 5 um wide for 0.5 um, which cuts the detector's time constant tenfold and fails the clamp gate hold.
+
 ## Contents
 
 | Path | Contents |
@@ -102,9 +110,9 @@ The core is extracted whole, with capacitance only, and judged on its own by `si
 | `xschem/` | leaf schematics: `diode_p`, `diode_n`, `trigger`, `clamp` |
 | `spice/` | the core (`crowbar_pad_core.spice`), hand-written above the leaves, and its wrapper (`crowbar_pad.spice`) with the n-well junctions and the outer resistances |
 | `layout/` | Magic Tcl scripts, one a cell and one for the core, the rhigh marker fix and the layout picture script |
-| `benches/` | ngspice testbenches, one a figure group, the PA cascode load and the crossing corners |
-| `crowbar_pad/` | Python: the pad admittance measurement (`rf.py`), its post script and the finger merge of the extracted netlist |
-| `tests/` | pytest tests, with their input files in `tests/cases/` and the planted fault in `tests/faults/` |
+| `benches/` | ngspice testbenches, one a figure group, the PA cascode load, the crossing corners, the model's block decks (`benches/model/`) and the stress-level sweeps with the kit's pad diodes (`benches/sweeps.toml`) |
+| `crowbar_pad/` | Python: the pad admittance measurement (`rf.py`) and its post script, the finger merge of the extracted netlist, the model (`model.py`) and its bench (`model_bench.py`), the sweep records (`records.py`) and the datasheet plots (`plots.py`) |
+| `tests/` | pytest tests, with their input files in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `runs/` | recorded output of the design-review runs, the stress bound, the crossings and the timing of the extracted runs |
-| `doc/` | the design review table, the failure log and the layout picture (made by `make doc/layout.png`) |
+| `runs/` | recorded output of the design-review runs, the stress bound, the crossings, the timing of the extracted runs, the model and the stress-level sweeps |
+| `doc/` | the datasheet and its pictures (made by `make plots`), the design review table and the failure log |

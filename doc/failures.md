@@ -65,3 +65,24 @@ The first assembly of the core failed LVS with PAD and VSS shorted through the s
 
 ### Extracted stress runs too slow for CI
 Magic's netlist of the core has one PSP device a finger, 458 in all. On it `stress_ps` took 604 s at ss_hot and 794 s at ss_cold for the nine runs of one corner, and at ff_hot the nominal run and two mismatch samples had not finished after 30 minutes, because the PA and the pad ring there (about 650,000 time points). The locked rows now run on Magic's netlist with its parallel fingers merged (`make extracted`), which gives the same figures within 1 mV and 0.001 fF and takes the ff_hot runs to 204 s (`runs/stress_ps_extracted_time.txt`).
+
+### One AC point from a two-point linear sweep
+The first run of the model bench at tt stopped with 11 rows where 22 were expected, because ngspice's `ac lin 2 f1 f2` returned a single point. The branch deck now makes two single-point AC runs, one at 100 MHz and one at the band's centre. The bench had stopped with a clear message, as it must.
+
+### String fit pulled down by forward points
+At ff_hot the model first missed, because the string diodes were fitted over forward-bias points too, where the gate-off PMOS channel adds charge. The fitted phi fell to 0.245 V and the pad sweep went past it. The fit now takes zero and reverse bias only, and the depletion formula runs on in a straight line past half of phi forward, as SPICE does. The error at ff_hot is now 0.37%.
+
+### Dn fit on its bound
+The first fit of Dn ended with its grading coefficient on its bound (m = 2), because Dn's gate overlap falls with reverse bias, from 17.4 to 15.5 fF at tt. The fixed part is now taken at the deepest reverse bias. Dn's fitted phi (2.2 to 3.3 V) and m (1.0 to 1.4) are therefore not physical junction values, but the fit matches the block runs within 0.2%.
+
+### Model 1% low without the wiring
+The first full model read 0.8 to 1.1% below the macro's rf figure, because the small wiring capacitances between nodes that no junction joins were left out (largest 1.1 fF, W1 to VDD). They are now read in the branch deck, and the error is 0.32 to 0.48% at the four corners (`make model`, extracted core).
+
+### Standby model with one law a block
+The first standby model gave each block (clamp, trigger, Dn) one temperature law and missed the simulated standby current by up to 100% at 0 C, because gate tunnelling, which hardly moves with temperature, carries most of the current at the cold corners. The model now sums a term for each mechanism (channel, gate tunnelling, junction) of each block, each read from the device's own currents in one temperature sweep. It agrees within 0.3% at 0 and 55 C, which are not fitting temperatures, at every corner.
+
+### Swing current at ss_cold
+At ss_cold the model gives 0.98 nA of swing current and the swing deck 3.9 nA. The wells in the swing deck drift by 0.39 mV a window there, and the quasi-static currents of the three diodes on the simulated waveforms (0.29, 1.8 and 1.7 nA) do not balance, so the deck has not settled at this corner. The swing row is judged at ff_hot alone, where the model is within 1.9% (7.87 against 8.02 uA), so the deck is unchanged.
+
+### Pad capacitance against bias above 1.8 V
+With junction terms alone, the model stayed near 53 fF above about 1.8 V of pad bias, while the extracted macro rose to 147 fF at 2 VDD at tt and 287 fF at 2.64 V at ff_hot, because the string diodes conduct there and carry channel charge. Each string diode now has a forward conductance and a forward charge, fitted to forward runs of the extracted diodes. The first try put them behind the junction's 70 Ohm series resistance, as for the depletion part, and the fit gave a negative conductance at 6 GHz (about -1.1 mS for Dp1 at 0.4 V, tt), because the channel charge sits between the well's gate and the p+ anode, not behind the junction's resistance. It now sits across the whole junction behind its own 4 to 5 Ohm. A charge taken as a constant transit time times dI/dV did not hold either (C/G fell from 3.1 to 1.4 ns between 0.35 and 0.45 V), so the charge follows the channel's inversion charge, with a pinch voltage of its own. The model now follows the macro over the bias sweep within 0.8 to 5.4% at 6 GHz (`make model`, `bias_error_pct`).

@@ -1,0 +1,166 @@
+# crowbar-pad datasheet
+
+crowbar-pad is the ESD protection for the UWB transmitter output pad on IHP SG13G2. You place it between the bond pad and the PA's output, and it adds 50.4 to 55.0 fF to the pad from 3.1 to 10.6 GHz on the extracted layout, against a limit of 90 fF. A string of three p+/n-well diodes carries positive stress from the pad to VDD, where an RC-triggered NMOS clamp takes it to VSS, and an n+/p-substrate diode takes negative stress from VSS. The macro has no logic and no control pins. It holds the pad's 0 to 2 VDD swing with a mean pad current of 8.0 uA at ff, 85 C.
+
+Every figure here names the run that made it. "Extracted" figures come from the drawn core, extracted with capacitance only, inside its wrapper. "Model" figures come from the Python model `crowbar_pad/model.py`, whose parameters are fitted at each corner to block runs of the extracted core.
+
+## Ports
+
+The pins are labelled in the top cell of the core `crowbar_pad_core`. Coordinates are in um, in the cell's own frame.
+
+| Port | Layer | Pin rectangle | Connect it to |
+|---|---|---|---|
+| PAD | TopMetal2 | 8.0, 68.0 to 16.0, 74.0 | the bond pad and the PA's output, which also carries the choke to VDD |
+| VDD | Metal4 | 91.0, 10.0 to 94.0, 20.0 | the 1.2 V core supply, which is also the ESD discharge rail |
+| VSS | Metal3 | -6.0, 40.0 to -3.0, 50.0 | the p-substrate ground |
+| W1, W2 | Metal3 | 30.0, 37.5 to 34.0, 39.5 and 58.0, 66.5 to 62.0, 68.5 | nothing (the string's inner wells) |
+| GATE | Metal5 | 40.0, 14.9 to 50.0, 18.1 | nothing (the clamp's gate) |
+
+W1, W2 and GATE are ports of the core so that the wrapper can hang the well junctions on them and the benches can read them. Leave them unconnected in your layout.
+
+## Placing it on the pad
+
+The core is 186 by 83 um (15,448 um2). Place it beside the bond pad, so that the bus from the bond pad to the PAD pin is short and runs on the top metals. Every figure assumes 0.5 Ohm for this bus and 0.2 Ohm from the supply rail to the VDD pin, as the wrapper `spice/crowbar_pad.spice` holds them. A longer or narrower feed adds capacitance at the pad and raises the pad voltage during a stress. Make the VDD and VSS feeds wide enough for 1 A.
+
+To simulate your PA with the macro, include `spice/crowbar_pad_core.spice` (or the extracted core, `build/merged/crowbar_pad_core.spice` after `make extracted`) and then `spice/crowbar_pad.spice`, and instantiate `crowbar_pad PAD VDD VSS`. The wrapper also holds the three n-well junctions to the substrate, which the core's netlist can't carry.
+
+To match the PA to the pad, run `make touchstone`. It writes the extracted macro's one-port S-parameters at PAD, with the pad at VDD, from 3.1 to 10.6 GHz at 50 Ohm, to `build/views/crowbar_pad_CORNER.s1p` for tt, ss_hot, ss_cold and ff_hot. These files are not committed, so make them on your machine.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| VDD | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| Pad DC level | VDD, through the PA's choke |
+| Pad swing | 0 to 2 VDD at 3.1 to 10.6 GHz |
+| Supply ramp | 10 us or slower, from 0 V |
+
+The clamp and the trigger are thin-oxide devices, rated 1.6 V. During a stress the rail can rise above this (1.76 V at 1 A at ss_hot in `make rail_stress`). This is a transient assumption, and no figure here covers the devices' reliability.
+
+## Results
+
+The extracted figures come from `signoff sim signoff/crowbar_pad.toml BENCH --corner C` on the extracted core, at the corner where the row is worst. `signoff run signoff/crowbar_pad.toml` judges every row at every corner on every landing. The model figures come from `make model` (`runs/model.txt`) at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C).
+
+| Row | Limit | Extracted | Model | Corner | Bench | Status |
+|---|---|---|---|---|---|---|
+| pad capacitance, 3.1 to 10.6 GHz | at most 90 fF | 54.98 fF | 54.88 fF | ss_hot | rf, model | met |
+| insertion loss at 10.6 GHz | at most 0.3 dB | 0.0833 dB | not modelled | ss_hot | rf | met |
+| peak pad voltage, positive to VSS, 1 A | at most 7 V | 25.75 V | not modelled | ss_hot | stress_ps | missed |
+| the same at typical | at most 7 V | 24.98 V | not modelled | tt | stress_ps | missed |
+| the same at every corner | at most 7 V | 25.75 V | not modelled | ss_hot | stress_ps | missed |
+| clamp gate hold | at least 0.9 | 0.970 | not modelled | ff_hot | stress_ps | met |
+| clamp gate hold, 8 mismatch samples | at least 0.9 | 0.99997 | not modelled | tt | stress_ps | met |
+| power-up clamp peak, fast corner | at most 100 uA | 8.14 uA | not modelled | ff_hot, 85 C | powerup | met |
+| power-up clamp peak, every corner | at most 100 uA | 8.14 uA | not modelled | ff_hot | powerup | met |
+| mean pad current in the 3.1 GHz swing | at most 10 uA | 8.02 uA | 7.87 uA | ff_hot | swing, model | met |
+| standby current, typical | at most 1 uA | 0.108 uA | 0.108 uA | tt | standby, model | met |
+| standby current, fast | at most 50 uA | 6.51 uA | 6.51 uA | ff_hot | standby, model | met |
+| model against the extracted macro | at most 10% | | 0.47% | ss_hot | model | met |
+
+The stretch rows read 54.98 fF against 70 fF (met) and, at ss_hot, 30.2 V positive to VDD, 12.5 V negative to VSS and 14.3 V negative to VDD against 7 V (missed). The schematic gives 53.77 fF at ss_hot, so extraction adds 0.4 to 1.2 fF at the pad over the corners.
+
+Note that the model's standby current agrees at the corners' own temperatures because -40, 27 and 85 C are its fitting temperatures. At 0 and 55 C, which it was not fitted to, it agrees with the block runs within 0.3% at every corner (`runs/model_leakage.csv`).
+
+## Pad capacitance
+
+![pad capacitance against frequency](pad_cap_frequency.png)
+
+The pad capacitance falls by less than 1% across the band, because each diode's depletion capacitance sits behind its series resistance of 60 to 80 Ohm. The model builds Y11 from the junctions, their series resistances, the well junctions and the wrapper's resistances, and takes C = Im(Y11)/(2 pi f). It reads 0.32 to 0.47% below the extracted macro at the four corners (`make model`).
+
+![pad capacitance against pad bias](pad_cap_bias.png)
+
+The capacitance against pad bias is taken at 6 GHz from an operating point and an AC run of the extracted macro at each bias (`make model`). Dn's capacitance falls as the pad rises. Above about 1.8 V the string conducts, and the channel charge of its forward-biased diodes raises the capacitance steeply, to 147 fF at 2 VDD at tt and 287 fF at 2.64 V at ff_hot. The PA sees this at the top of the swing. The model gives each string diode a forward conductance and a forward charge, fitted to forward runs of the extracted diodes, and follows the extracted macro over the whole sweep within 0.8% (ss_cold) to 5.4% (ff_hot, where it reads 302.6 against 287.1 fF at 2.64 V).
+
+## Leakage
+
+![leakage against temperature](leakage_temperature.png)
+
+The standby current is the current from VDD with the pad at VDD and the macro idle. It is 0.108 uA at tt and 6.51 uA at ff_hot, and most of it is the clamp's subthreshold current (98.8 nA of the 108 nA at tt, from the model's terms in `make model`). At ss_cold, -40 C, it is 0.32 nA, and gate tunnelling in the clamp and the trigger carries most of it. The swing current is the mean pad current while the pad swings 0 to 2 VDD at 3.1 GHz. It comes from the string's forward channel current at the top of the swing, which grows steeply with temperature and with the fast corner. The model sums each block's channel, tunnelling and junction terms with their own temperature laws, and averages the string's forward current over the sine.
+
+## Clamp turn-on
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| detector time constant, model (ns) | 497 | 597 | 795 | 294 |
+| gate lag from a cold start, model / block run (ns) | 0.145 / 0.149 | 0.188 / 0.194 | 0.166 / 0.168 | 0.115 / 0.120 |
+| gate hold above 90% of a held rail, model (ns) | 294 | 358 | 503 | 161 |
+| release with the rail held through 1.2 Ohm, model / `clamp_release` (ns) | 425 / 433 | 478 / 482 | 667 / 690 | 249 / 250 |
+| clamp on-resistance at the corner's VDD, model / block run (Ohm) | 1.56 / 1.57 | 2.44 / 2.47 | 2.24 / 2.28 | 1.24 / 1.24 |
+| clamp on-resistance at a 1.8 V gate, model / block run (Ohm) | 1.04 / 1.03 | 1.41 / 1.40 | 1.17 / 1.15 | 0.96 / 0.95 |
+
+The gate lag runs from the rail passing 1 V, on a 6 V/ns ramp through 1 Ohm onto 20 pF from a cold start, until GATE stays within 0.3 V of the rail. The trigger has no latch, so with VDD held at its supply the clamp turns off within 0.25 to 0.69 us after an event.
+
+## ESD behaviour
+
+The stress figures are circuit-level estimates. The kit's device models have no snapback, no self-heating and no well PNP, so a real pad will differ, and no figure here is a qualification result. Every stress bench drives the pad from a 50 Ohm line with 10 ns edges and a 100 ns flat top, leaves the unstressed rail unpowered on 20 pF, and keeps the PA's cascode on the pad with its gate on VDD through the kit's rppd resistor (0.5 by 20 um) and its source on VSS. The benches print the PA's current, because it carries much of the pulse.
+
+![TLP-style I-V curves](tlp_iv.png)
+
+The I-V curves come from `make tlp` on the extracted core at tt and ss_hot, with the pad's voltage and current averaged from 80 to 100 ns into the flat top. The same sweeps with the kit's pad diodes in place of the macro are drawn beside them.
+
+| Mode | Macro, tt | Macro, ss_hot | Kit diodes, tt | Kit diodes, ss_hot |
+|---|---|---|---|---|
+| positive to VSS, PA on the pad | not reached (0.990 A at 27.5 V) | not reached (0.967 A at 28.6 V) | 9.88 V | 10.04 V |
+| positive to VSS, no PA | 35.1 V | 37.0 V | 10.7 V | 10.9 V |
+| positive to VDD | 36.0 V | 37.7 V | 9.35 V | 9.33 V |
+| negative to VSS | 12.9 V | 13.3 V | 5.97 V | 6.05 V |
+| negative to VDD | 14.9 V | 15.5 V | 7.23 V | 7.52 V |
+
+The table gives the pad voltage at 1 A late in the pulse (`runs/kit_compare.txt`). With the PA on the pad, every positive-to-VSS run of the macro above about 77 V stopped with "Timestep too small" at the pad, where the PA's avalanche current collapses within a picosecond. Neither a smaller step, trapezoidal integration, tighter tolerances nor a larger gmin helped, so that curve ends short of 1 A (`runs/tlp_macro_tt.txt`). In the negative modes the PA's drain junction carries about 80% of the current.
+
+The clamp's own test drives VDD against VSS with the pad open (`make rail_stress`, `runs/rail_stress.txt`).
+
+| Rail current | Rail at tt | Rail at ss_hot | Gate hold at tt | Gate hold at ss_hot |
+|---|---|---|---|---|
+| 0.5 A | 1.13 V | 1.24 V | 0.910 | 0.917 |
+| 1 A | 1.54 V | 1.76 V | 0.869 | 0.884 |
+
+The gate hold here is GATE over the voltage at the VDD pin. The wrapper's 0.2 Ohm feed drops 0.2 V at 1 A, and against the core's own rail the gate holds 0.998. The clamp_hold row is judged in `stress_ps`, not here.
+
+### Unmet stress rows
+
+The positive-to-VSS rows stay unmet. The best figure is 25.75 V at ss_hot and 24.98 V at tt on the extracted core, against 7 V. The string diodes' series resistance comes from the kit's card and follows the drawn w, l and ng, so the string's R C product is fixed by the card whatever its width. `make bound` sizes every three-diode string of 0.4 to 2.4 um to exactly 90 fF and drives it with 1 A onto a rail held at 0 V, and the lowest pad voltage any of them reaches is 18.6 V (`runs/string_bound.txt`). Three attempts were made, each with its own lever, and the failure log holds them in full.
+
+| Attempt | Lever | Result |
+|---|---|---|
+| 1 | diode R C: l 0.45 um and 250 um of width in a scratch copy | 17.8 V at tt, and the swing row failed |
+| 2 | tapered string: Dp2 and Dp3 three times as wide as Dp1 | 26.21 V at ss_hot, 71.2 fF, swing 12.2 uA, not kept |
+| 3 | the shortest l that keeps the swing row 20% inside its limit (1.8 um) | 26.08 V at ss_hot on the schematic, kept |
+
+## Against the kit's pad diodes
+
+The kit's own pad diodes (`diodevdd_2kv` from PAD to VDD and `diodevss_2kv` from VSS to PAD), with this macro's trigger and clamp between the rails, were run through the same benches (`make kit_compare`, `runs/kit_compare.txt`). They are a reference only.
+
+| Figure | crowbar-pad | Kit diodes |
+|---|---|---|
+| pad capacitance at ss_hot | 54.98 fF | 57.77 fF |
+| pad capacitance, worst corner | 54.98 fF (ss_hot) | 57.77 fF (ss_hot) |
+| holds the 0 to 2 VDD swing (ff_hot) | yes, 8.02 uA mean | no, 8970 uA mean and the pad clipped at 2.51 V |
+| pad voltage at 1 A, positive to VSS, tt | not reached (0.990 A at 27.5 V) | 9.88 V |
+
+A single diode to VDD forward-biases as soon as the pad rises above VDD, so the kit pair can't hold the swing. The string's three diodes share the 1.3 V excess between them, at the cost of a higher pad voltage under stress.
+
+## Power-up
+
+![power-up at ff_hot](powerup.png)
+
+With VDD ramped from 0 to 1.32 V in 10 us at ff_hot, 85 C, the VSS pin carries at most 8.14 uA, at 1.08 us, and GATE rises no higher than 0.062 V (`make powerup_record`, `runs/powerup_ff_hot.csv`). The detector follows the ramp, so the clamp stays off.
+
+## Layout
+
+![core layout](layout.png)
+
+The core holds the three string diodes, each in its own n-well inside an n-tap ring, Dn in a p-tap ring, the trigger and the clamp as a finger array. The pad bus runs on Metal5 and TopMetal2. No guard ring is drawn beyond the cells' own tap rings.
+
+## Making the figures
+
+| Command | Makes |
+|---|---|
+| `make model` | the model against the extracted macro at each corner, `runs/model.txt` and the CSV tables of the capacitance and leakage plots |
+| `make tlp` | the TLP-style sweeps, `runs/tlp_*.csv` (about 11 minutes) |
+| `make rail_stress` | the clamp's rail stress, `runs/rail_stress.csv` |
+| `make kit_compare` | the comparison with the kit's diodes, after `make tlp` |
+| `make powerup_record` | the power-up waveform, `runs/powerup_ff_hot.csv` |
+| `make plots` | every picture in this datasheet, from the records in `runs/` and the drawn core |
+| `make touchstone` | the one-port views in `build/views/` |
