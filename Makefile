@@ -133,7 +133,7 @@ crossings: netlists extracted
 # tables for the datasheet's plots
 MODEL_CORNERS := tt ss_hot ss_cold ff_hot
 
-.PHONY: model
+.PHONY: model clamp_release
 
 model: extracted
 	@echo "The model against the extracted macro, from signoff sim $(CONFIG) model, written by make model." >runs/model.txt
@@ -147,7 +147,15 @@ model: extracted
 	    for corner in $(MODEL_CORNERS); do tail -n +2 build/model/$$corner/spec/model/$$corner/$$table.csv; done; \
 	  } >runs/$$table.csv; \
 	done
-	@echo "wrote runs/model.txt, runs/model_cap.csv, runs/model_bias.csv and runs/model_leakage.csv"
+	@for corner in $(MODEL_CORNERS); do \
+	  echo "== model bench at $$corner, fitted parameters and block-run checks"; \
+	  grep -v -e '^model_bench: running' -e '^model_bench: wrote' build/model/$$corner/spec/model/$$corner/command.log; \
+	done >runs/model_fits.txt
+	@echo "wrote runs/model.txt, runs/model_fits.txt, runs/model_cap.csv, runs/model_bias.csv and runs/model_leakage.csv"
+
+# the clamp's release with VDD held, at each corner
+clamp_release: netlists extracted
+	signoff sim $(CONFIG) clamp_release --corner tt,ss_hot,ss_cold,ff_hot --out build/clamp_release | tee runs/clamp_release.txt
 
 # stress-level sweeps, Touchstone views, power-up record and datasheet plots,
 # run outside CI from benches/sweeps.toml

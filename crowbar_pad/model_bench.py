@@ -9,10 +9,16 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import curve_fit, least_squares
+from dataclasses import dataclass
+
+from scipy.optimize import brentq, curve_fit, least_squares
 
 from crowbar_pad.merge_fingers import number
-from crowbar_pad.model import Bias, Forward, Junction, Macro, pad_capacitance, thermal_voltage
+from crowbar_pad.model import (BOLTZMANN_EV, JUNCTION_XTI, LAG_FROM_V, LAG_GAP_V, REFERENCE_C, TRIGGER_NODES, Bias,
+                               Clamp, Forward, Inverter, Junction, LeakageTerm, Macro, RailRamp, StringDiode,
+                               Transistor, Trigger, block_current, cold_start, detector_tau, gate_hold, gate_lag,
+                               gate_release, kelvin, pad_capacitance, standby_current, swing_current,
+                               thermal_voltage)
 from crowbar_pad.rf import BAND_HZ, EDGE_TOLERANCE, MeasurementError, admittance, capacitance, read_one_port
 
 DECKS = Path("benches/model")
@@ -491,14 +497,6 @@ def run():
 
 
 # leakage against temperature and clamp turn-on
-
-from dataclasses import dataclass
-
-from scipy.optimize import brentq, least_squares
-
-from crowbar_pad.model import (BOLTZMANN_EV, JUNCTION_XTI, REFERENCE_C, Clamp, LeakageTerm, StringDiode,
-                               block_current, detector_tau, gate_hold, gate_release, kelvin, standby_current,
-                               swing_current, thermal_voltage)
 
 SWING_DECK = Path("benches/swing.sp")
 PA_CASCODE = Path("benches/pa_cascode.inc")
@@ -1013,9 +1011,6 @@ def fit_turn_on(folder, common, core, devices, vdd, wrapper_path):
 
 
 # gate lag from a cold start
-
-from crowbar_pad.model import (LAG_FROM_V, LAG_GAP_V, TRIGGER_NODES, Inverter, RailRamp, Transistor, Trigger,
-                               cold_start, gate_lag)
 
 LAG_RAMP_DECK = Path("benches/dr4_trigger_cold.sp")
 

@@ -88,4 +88,4 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - Once the core is drawn, a slip planted in a leaf schematic alone reaches no locked row.
      - serious
      - Planted faults go where the extracted run sees them. The layout fault drops the via stack that joins Dn to the pad bus in the core's script and is rebuilt by ``make layout``. Each circuit fault patches a leaf schematic and its layout script alike, and its build step draws and extracts the core again (``make layout extracted``).
-     - ``[[fault]] pad_via_dropped`` in ``signoff/crowbar_pad_core.toml``, caught by LVS (port PAD lacks one sg13_hv_nmos drain). ``[[fault]] dn_width_typed`` (Dn's finger width typed 9 um for 0.9 um) and ``[[fault]] detector_resistor_wide`` (the detector rhigh typed 5 um wide for 0.5 um) in ``signoff/crowbar_pad.toml``. In scratch copies at ss_hot the first read 178.1 fF on the pad capacitance row and moved the model's pad capacitance to 177.8 fF, and the second read a gate hold of 0.008. Result in CI: see the faults check of ``signoff run signoff/crowbar_pad.toml``.
+     - ``[[fault]] pad_via_dropped`` in ``signoff/crowbar_pad_core.toml``, caught by LVS (port PAD lacks one sg13_hv_nmos drain). ``[[fault]] dn_width_typed`` (Dn's finger width typed 9 um for 0.9 um) and ``[[fault]] detector_resistor_wide`` (the detector rhigh typed 5 um wide for 0.5 um) in ``signoff/crowbar_pad.toml``. In scratch copies at ss_hot the first read 178.1 fF on the pad capacitance row and moved the model's pad capacitance to 177.8 fF, and the second read a gate hold of 0.008. Result in ``signoff run signoff/crowbar_pad.toml`` (faults check, on a clean clone): ``dn_width_typed`` is caught by ``pad_cap`` (164.6 to 178.1 fF over the corners), and ``detector_resistor_wide`` by ``clamp_hold_mismatch`` (0.0060 to 0.0064 over the 8 samples at tt).

@@ -65,7 +65,7 @@ make signoff
 
 Both netlist the xschem leaves into `build/`, draw the layout into `build/layout/` and write the extracted core into `build/merged/` first. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which also lists every part of the specification not built yet. `.ci/run` installs the packages, builds from source, runs both and prints the pending list.
 
-While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. The model against the extracted macro is `make model`, and the stress-level sweeps are `make tlp`, `make rail_stress`, `make kit_compare` and `make powerup_record`, run from `benches/sweeps.toml` outside CI. Each records what it printed in `runs/`. `make plots` draws the datasheet's pictures from those records, and `make touchstone` writes the extracted macro's one-port views into `build/views/`.
+While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. The model against the extracted macro is `make model`, the clamp's release is `make clamp_release`, and the stress-level sweeps are `make tlp`, `make rail_stress`, `make kit_compare` and `make powerup_record`, run from `benches/sweeps.toml` outside CI. Each records what it printed in `runs/`. `make plots` draws the datasheet's pictures from those records, and `make touchstone` writes the extracted macro's one-port views into `build/views/`.
 
 ## Design notes
 
@@ -101,7 +101,7 @@ The core is extracted whole, with capacitance only, and judged on its own by `si
 
 `crowbar_pad/model.py` gives the pad capacitance against bias and frequency, the leakage against temperature and the clamp's turn-on. The `model` bench (`crowbar_pad/model_bench.py`) runs the block decks in `benches/model/` on the extracted core at each corner, fits the model's parameters to them and prints `cap_error_pct`, the largest difference of the model's pad capacitance from the macro's own `rf` figure over 3.1 to 10.6 GHz. It reads 0.32 to 0.47% over the four corners (`make model`, `runs/model.txt`). The diode terms come from the extracted core rather than the leaves, because the extracted devices run without the kit's pre-layout overlap. The model's other figures are in the datasheet.
 
-Two planted circuit faults are judged in `signoff/crowbar_pad.toml`, each patched into a copy with its leaf schematic and its layout script alike, then drawn and extracted again. One types Dn's finger width as 9 um for 0.9 um, which moves the model's pad capacitance from 54.9 to 177.8 fF at ss_hot and fails the pad capacitance row. The other types the detector resistor 5 um wide for 0.5 um, which cuts the detector's time constant tenfold and fails the clamp gate hold.
+Two planted circuit faults are judged in `signoff/crowbar_pad.toml`, each patched into a copy with its leaf schematic and its layout script alike, then drawn and extracted again. One types Dn's finger width as 9 um for 0.9 um, which fails the pad capacitance row (164.6 to 178.1 fF over the corners) and, in a scratch copy run with `signoff sim` at ss_hot, moved the model's pad capacitance from 54.9 to 177.8 fF. The other types the detector resistor 5 um wide for 0.5 um, which cuts the detector's time constant tenfold and fails the clamp gate hold.
 
 ## Contents
 

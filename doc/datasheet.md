@@ -40,7 +40,7 @@ The clamp and the trigger are thin-oxide devices, rated 1.6 V. During a stress t
 
 ## Results
 
-The extracted figures come from `signoff sim signoff/crowbar_pad.toml BENCH --corner C` on the extracted core, at the corner where the row is worst. `signoff run signoff/crowbar_pad.toml` judges every row at every corner on every landing. The model figures come from `make model` (`runs/model.txt`) at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C).
+The extracted figures are those of `signoff run signoff/crowbar_pad.toml`, which judges every row at every corner on the extracted core on every landing, given at the corner where the row is worst. `signoff sim signoff/crowbar_pad.toml BENCH --corner C` gives the same figure for one bench at one corner. The model figures come from `make model` (`runs/model.txt`) at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C).
 
 | Row | Limit | Extracted | Model | Corner | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Note that the model's standby current agrees at the corners' own temperatures be
 
 ![pad capacitance against frequency](pad_cap_frequency.png)
 
-The pad capacitance falls by less than 1% across the band, because each diode's depletion capacitance sits behind its series resistance of 60 to 80 Ohm. The model builds Y11 from the junctions, their series resistances, the well junctions and the wrapper's resistances, and takes C = Im(Y11)/(2 pi f). It reads 0.32 to 0.47% below the extracted macro at the four corners (`make model`).
+The pad capacitance falls by less than 1% across the band, because each diode's depletion capacitance sits behind its series resistance, about 70 Ohm for each string diode and 470 to 560 Ohm for Dn as the model's fits give them (`runs/model_fits.txt`). The model builds Y11 from the junctions, their series resistances, the well junctions and the wrapper's resistances, and takes C = Im(Y11)/(2 pi f). It reads 0.32 to 0.47% below the extracted macro at the four corners (`make model`).
 
 ![pad capacitance against pad bias](pad_cap_bias.png)
 
@@ -80,11 +80,13 @@ The standby current is the current from VDD with the pad at VDD and the macro id
 
 ## Clamp turn-on
 
+The model's turn-on figures and the block runs of the extracted core that check them come from `make model` (`runs/model.txt` and `runs/model_fits.txt`), and the release in the `clamp_release` bench from `make clamp_release` (`runs/clamp_release.txt`).
+
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
 | detector time constant, model (ns) | 497 | 597 | 795 | 294 |
-| gate lag from a cold start, model / block run (ns) | 0.145 / 0.149 | 0.188 / 0.194 | 0.166 / 0.168 | 0.115 / 0.120 |
-| gate hold above 90% of a held rail, model (ns) | 294 | 358 | 503 | 161 |
+| gate lag from a cold start, model / block run (ns) | 0.145 / 0.149 | 0.188 / 0.193 | 0.166 / 0.168 | 0.115 / 0.120 |
+| gate hold above 90% of a held rail, model (ns) | 293 | 358 | 503 | 161 |
 | release with the rail held through 1.2 Ohm, model / `clamp_release` (ns) | 425 / 433 | 478 / 482 | 667 / 690 | 249 / 250 |
 | clamp on-resistance at the corner's VDD, model / block run (Ohm) | 1.56 / 1.57 | 2.44 / 2.47 | 2.24 / 2.28 | 1.24 / 1.24 |
 | clamp on-resistance at a 1.8 V gate, model / block run (Ohm) | 1.04 / 1.03 | 1.41 / 1.40 | 1.17 / 1.15 | 0.96 / 0.95 |
@@ -124,7 +126,7 @@ The positive-to-VSS rows stay unmet. The best figure is 25.75 V at ss_hot and 24
 
 | Attempt | Lever | Result |
 |---|---|---|
-| 1 | diode R C: l 0.45 um and 250 um of width in a scratch copy | 17.8 V at tt, and the swing row failed |
+| 1 | diode R C, the card's series resistance at the drawn l | 27.2 V at tt with l 2.4 um, and 17.8 V in a scratch copy with l 0.45 um and 250 um of width, a length at which the swing row fails (21.9 uA) |
 | 2 | tapered string: Dp2 and Dp3 three times as wide as Dp1 | 26.21 V at ss_hot, 71.2 fF, swing 12.2 uA, not kept |
 | 3 | the shortest l that keeps the swing row 20% inside its limit (1.8 um) | 26.08 V at ss_hot on the schematic, kept |
 
@@ -157,9 +159,10 @@ The core holds the three string diodes, each in its own n-well inside an n-tap r
 
 | Command | Makes |
 |---|---|
-| `make model` | the model against the extracted macro at each corner, `runs/model.txt` and the CSV tables of the capacitance and leakage plots |
+| `make model` | the model against the extracted macro at each corner, `runs/model.txt`, its fits in `runs/model_fits.txt` and the CSV tables of the capacitance and leakage plots |
 | `make tlp` | the TLP-style sweeps, `runs/tlp_*.csv` (about 11 minutes) |
 | `make rail_stress` | the clamp's rail stress, `runs/rail_stress.csv` |
+| `make clamp_release` | the clamp's release with VDD held, `runs/clamp_release.txt` |
 | `make kit_compare` | the comparison with the kit's diodes, after `make tlp` |
 | `make powerup_record` | the power-up waveform, `runs/powerup_ff_hot.csv` |
 | `make plots` | every picture in this datasheet, from the records in `runs/` and the drawn core |
