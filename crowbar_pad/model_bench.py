@@ -201,18 +201,23 @@ def read_table(path, columns, rows):
     return table
 
 
-def read_branches(path, biases):
-    """Admittance of each junction and each wiring pair at LOW_HZ and
-    SPLIT_HZ, a row per bias."""
-    table = read_table(path, 3 + 2 * (len(JUNCTIONS) + len(WIRING)), 2 * len(biases))
+def read_split_pairs(path, names, biases, what):
+    """Admittance of each named branch at LOW_HZ and SPLIT_HZ, two rows per
+    bias."""
+    table = read_table(path, 3 + 2 * len(names), 2 * len(biases))
     freq = table[:, 0].reshape(len(biases), 2)
     if not np.allclose(freq, [LOW_HZ, SPLIT_HZ], rtol=EDGE_TOLERANCE):
         raise BenchError(f"{path}: the frequencies are not {LOW_HZ:g} and {SPLIT_HZ:g} Hz")
     if not np.allclose(table[::2, 1], biases, atol=1e-9):
-        raise BenchError(f"{path}: the biases are not {', '.join(f'{v:g}' for v in biases)} V")
+        raise BenchError(f"{path}: the {what} are not {', '.join(f'{v:g}' for v in biases)} V")
     currents = table[:, 3::2] + 1j * table[:, 4::2]
-    return {name: (currents[::2, index], currents[1::2, index])
-            for index, name in enumerate(JUNCTIONS + WIRING)}
+    return {name: (currents[::2, index], currents[1::2, index]) for index, name in enumerate(names)}
+
+
+def read_branches(path, biases):
+    """Admittance of each junction and each wiring pair, a pair of rows per
+    bias."""
+    return read_split_pairs(path, JUNCTIONS + WIRING, biases, "biases")
 
 
 def read_macro_bias(path, pad_biases):
@@ -224,16 +229,8 @@ def read_macro_bias(path, pad_biases):
 
 
 def read_forward(path, biases):
-    """Admittance of each string diode at LOW_HZ and SPLIT_HZ, a row per
-    forward bias."""
-    table = read_table(path, 3 + 2 * len(STRING_DIODES), 2 * len(biases))
-    freq = table[:, 0].reshape(len(biases), 2)
-    if not np.allclose(freq, [LOW_HZ, SPLIT_HZ], rtol=EDGE_TOLERANCE):
-        raise BenchError(f"{path}: the frequencies are not {LOW_HZ:g} and {SPLIT_HZ:g} Hz")
-    if not np.allclose(table[::2, 1], biases, atol=1e-9):
-        raise BenchError(f"{path}: the forward biases are not {', '.join(f'{v:g}' for v in biases)} V")
-    currents = table[:, 3::2] + 1j * table[:, 4::2]
-    return {name: (currents[::2, index], currents[1::2, index]) for index, name in enumerate(STRING_DIODES)}
+    """Admittance of each string diode, a pair of rows per forward bias."""
+    return read_split_pairs(path, STRING_DIODES, biases, "forward biases")
 
 
 # fits

@@ -24,8 +24,13 @@ class PlotError(RuntimeError):
     pass
 
 
-def _table(path, columns, numeric):
-    """Rows of a recorded CSV, with the named columns turned into numbers."""
+def _failed(row, column):
+    return bool(row.get("failure"))
+
+
+def _table(path, columns, numeric, may_be_blank=_failed):
+    """Rows of a recorded CSV, with the named columns turned into numbers.
+    A blank is left as None only where may_be_blank(row, column) allows it."""
     try:
         rows = read_csv(path)
     except RecordError as error:
@@ -38,7 +43,8 @@ def _table(path, columns, numeric):
     for number, row in enumerate(rows, start=1):
         for column in numeric:
             text = row.get(column)
-            if text in (None, "") and row.get("failure"):
+            if text in (None, "") and may_be_blank(row, column):
+                row[column] = None
                 continue
             try:
                 row[column] = float(text)
@@ -95,16 +101,11 @@ def plot_cap_bias(runs, doc):
 
 def plot_leakage(runs, doc):
     path = runs / "model_leakage.csv"
-    rows = _table(path, ["corner", "temp_c", "quantity", "simulated_ua", "model_ua"], ["temp_c", "model_ua"])
 
     # The model bench simulates the swing at the corner's own temperature
-    # only, so the other rows leave the simulated column empty.
-    for number, row in enumerate(rows, start=1):
-        text = row["simulated_ua"]
-        try:
-            row["simulated_ua"] = None if text == "" and row["quantity"] == "swing" else float(text)
-        except (TypeError, ValueError):
-            raise PlotError(f"{path}: row {number} has '{text}' in simulated_ua, not a number") from None
+    # only, so the other swing rows leave the simulated column empty.
+    rows = _table(path, ["corner", "temp_c", "quantity", "simulated_ua", "model_ua"],
+                  ["temp_c", "simulated_ua", "model_ua"], may_be_blank=lambda row, column: column == "simulated_ua" and row["quantity"] == "swing")
     quantities = [quantity for quantity in ("standby", "swing") if any(row["quantity"] == quantity for row in rows)]
     unknown = {row["quantity"] for row in rows} - {"standby", "swing"}
     if unknown:
