@@ -133,20 +133,23 @@ MODEL_CORNERS := tt ss_hot ss_cold ff_hot
 .PHONY: model clamp_release
 
 model: extracted
-	@echo "The model against the extracted macro, from signoff sim $(CONFIG) model, written by make model." >runs/model.txt
+	@echo "The model against the extracted macro, from signoff sim $(CONFIG) model model_leakage, written by make model." >runs/model.txt
 	@for corner in $(MODEL_CORNERS); do \
 	  echo "running model at $$corner"; \
-	  signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner | tee -a runs/model.txt || exit 1; \
+	  signoff sim $(CONFIG) model model_leakage --corner $$corner --out build/model/$$corner | tee -a runs/model.txt || exit 1; \
 	done
 	@for table in model_cap model_bias model_leakage; do \
-	  { echo "# written by make model from signoff sim $(CONFIG) model at $(MODEL_CORNERS)"; \
-	    head -n 1 build/model/tt/spec/model/tt/$$table.csv; \
-	    for corner in $(MODEL_CORNERS); do tail -n +2 build/model/$$corner/spec/model/$$corner/$$table.csv; done; \
+	  bench=$$( [ $$table = model_leakage ] && echo model_leakage || echo model ); \
+	  { echo "# written by make model from signoff sim $(CONFIG) model model_leakage at $(MODEL_CORNERS)"; \
+	    head -n 1 build/model/tt/spec/$$bench/tt/$$table.csv; \
+	    for corner in $(MODEL_CORNERS); do tail -n +2 build/model/$$corner/spec/$$bench/$$corner/$$table.csv; done; \
 	  } >runs/$$table.csv; \
 	done
 	@for corner in $(MODEL_CORNERS); do \
-	  echo "== model bench at $$corner, fitted parameters and block-run checks"; \
-	  grep -v -e '^model_bench: running' -e '^model_bench: wrote' build/model/$$corner/spec/model/$$corner/command.log; \
+	  echo "== model benches at $$corner, fitted parameters and block-run checks"; \
+	  for bench in model model_leakage; do \
+	    grep -v -e ': running ' build/model/$$corner/spec/$$bench/$$corner/command.log; \
+	  done; \
 	done >runs/model_fits.txt
 	@echo "wrote runs/model.txt, runs/model_fits.txt, runs/model_cap.csv, runs/model_bias.csv and runs/model_leakage.csv"
 

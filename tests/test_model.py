@@ -10,10 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from crowbar_pad import model_bench
+from crowbar_pad import cap_bench, spice_bench
 from crowbar_pad.model import (Bias, Forward, Junction, Macro, StringDiode, pad_admittance, pad_capacitance,
                                port_admittance, thermal_voltage)
-from crowbar_pad.model_bench import BenchError, cap_error_pct, fit_forward, fit_junction, split_forward, split_junction
+from crowbar_pad.spice_bench import BenchError
+from crowbar_pad.cap_bench import cap_error_pct, fit_forward, fit_junction, split_forward, split_junction
 from crowbar_pad.rf import capacitance
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -186,7 +187,7 @@ def test_forward_part_is_gone_in_reverse(v_reverse):
 # fits
 
 def test_split_recovers_a_known_junction():
-    low, split = (DP.admittance(f, 0.3) for f in (model_bench.LOW_HZ, model_bench.SPLIT_HZ))
+    low, split = (DP.admittance(f, 0.3) for f in (cap_bench.LOW_HZ, cap_bench.SPLIT_HZ))
     c_total, c_series, r_series = split_junction(low, split)
     print(f"total {c_total * 1e15:.4f} fF, behind R {c_series * 1e15:.4f} fF, R {r_series:.3f} Ohm")
     assert c_total == pytest.approx(DP.capacitance(0.3), rel=1e-4)
@@ -195,8 +196,8 @@ def test_split_recovers_a_known_junction():
 
 
 def test_fit_recovers_a_known_junction():
-    biases = np.array(model_bench.JUNCTION_BIASES_V)
-    low, split = (DP.admittance(f, biases) for f in (model_bench.LOW_HZ, model_bench.SPLIT_HZ))
+    biases = np.array(cap_bench.JUNCTION_BIASES_V)
+    low, split = (DP.admittance(f, biases) for f in (cap_bench.LOW_HZ, cap_bench.SPLIT_HZ))
     fitted = fit_junction(biases, low, split, "known")
     print(fitted)
     for name in ("c0", "phi", "m", "r_series", "c_fixed"):
@@ -217,9 +218,9 @@ cseries mid bottom 35f
 .control
 set wr_singlescale
 set appendwrite
-ac lin 1 {model_bench.LOW_HZ:g} {model_bench.LOW_HZ:g}
+ac lin 1 {cap_bench.LOW_HZ:g} {cap_bench.LOW_HZ:g}
 wrdata branch.txt i(vread)
-ac lin 1 {model_bench.SPLIT_HZ:.10g} {model_bench.SPLIT_HZ:.10g}
+ac lin 1 {cap_bench.SPLIT_HZ:.10g} {cap_bench.SPLIT_HZ:.10g}
 wrdata branch.txt i(vread)
 .endc
 .end
@@ -238,8 +239,8 @@ wrdata branch.txt i(vread)
 
 
 def test_fit_recovers_a_known_forward_part():
-    biases = np.array(model_bench.FORWARD_BIASES_V)
-    low, split = (DP_FORWARD.admittance(f, -biases) for f in (model_bench.LOW_HZ, model_bench.SPLIT_HZ))
+    biases = np.array(cap_bench.FORWARD_BIASES_V)
+    low, split = (DP_FORWARD.admittance(f, -biases) for f in (cap_bench.LOW_HZ, cap_bench.SPLIT_HZ))
     fitted, conductance_pct, charge_pct = fit_forward(biases, low, split, DP, FORWARD.thermal_v, "known")
     print(fitted, f"conductance within {conductance_pct:.2g}%, charge within {charge_pct:.2g}%")
     for name in ("spec_current", "pinch_v", "slope_factor", "charge_capacitance", "charge_pinch_v", "r_series"):
@@ -248,8 +249,8 @@ def test_fit_recovers_a_known_forward_part():
 
 
 def test_forward_fit_refuses_a_diode_that_does_not_conduct():
-    biases = np.array(model_bench.FORWARD_BIASES_V)
-    low, split = (DP.admittance(f, -biases) for f in (model_bench.LOW_HZ, model_bench.SPLIT_HZ))
+    biases = np.array(cap_bench.FORWARD_BIASES_V)
+    low, split = (DP.admittance(f, -biases) for f in (cap_bench.LOW_HZ, cap_bench.SPLIT_HZ))
     with pytest.raises(BenchError, match="fewer than two biases") as caught:
         fit_forward(biases, low, split, DP, FORWARD.thermal_v, "dead")
     print(caught.value)
@@ -265,7 +266,7 @@ def test_forward_split_through_ngspice(tmp_path):
     reads = []
     for conductance, c_forward in steps:
         reads.append(f"alter rforward = {1 / conductance:g}\nalter cforward = {c_forward:g}")
-        for freq in (model_bench.LOW_HZ, model_bench.SPLIT_HZ):
+        for freq in (cap_bench.LOW_HZ, cap_bench.SPLIT_HZ):
             reads.append(f"ac lin 1 {freq:.10g} {freq:.10g}\nwrdata branch.txt i(vread)")
     deck = "\n".join([
         "known forward branch for the forward split",
@@ -289,12 +290,12 @@ def test_forward_split_through_ngspice(tmp_path):
 
 
 def test_garbled_forward_output_fails(tmp_path):
-    biases = model_bench.FORWARD_BIASES_V
+    biases = cap_bench.FORWARD_BIASES_V
     rows = [[freq, bias + 0.01, 0.0] + [1e-6, 1e-4] * 3 for bias in biases
-            for freq in (model_bench.LOW_HZ, model_bench.SPLIT_HZ)]
+            for freq in (cap_bench.LOW_HZ, cap_bench.SPLIT_HZ)]
     np.savetxt(tmp_path / "cap_forward.txt", rows)
     with pytest.raises(BenchError, match="forward biases are not") as caught:
-        model_bench.read_forward(tmp_path / "cap_forward.txt", biases)
+        cap_bench.read_forward(tmp_path / "cap_forward.txt", biases)
     print(caught.value)
 
 
@@ -314,7 +315,7 @@ def test_factor_of_two_is_caught(part, factor):
 
 
 def swept(macro):
-    return np.array([pad_capacitance(macro, bias, model_bench.BIAS_HZ)[0] for bias in PAD_SWEEP])
+    return np.array([pad_capacitance(macro, bias, cap_bench.BIAS_HZ)[0] for bias in PAD_SWEEP])
 
 
 @pytest.mark.parametrize("part", ["dp1", "dp2", "dp3"])
@@ -376,14 +377,14 @@ def test_error_refuses_bad_input(model, reference):
 
 def test_missing_output_fails(tmp_path):
     with pytest.raises(BenchError, match="no such simulation output"):
-        model_bench.read_branches(tmp_path / "branches.txt", model_bench.JUNCTION_BIASES_V)
+        cap_bench.read_branches(tmp_path / "branches.txt", cap_bench.JUNCTION_BIASES_V)
 
 
 @pytest.mark.parametrize("case, message", [("model_branches_garbled.txt", "not a table of numbers"),
                                            ("model_branches_short.txt", "holds 2 rows of 23 columns")])
 def test_garbled_junction_output_fails(case, message):
     with pytest.raises(BenchError, match=message) as caught:
-        model_bench.read_branches(CASES / case, model_bench.JUNCTION_BIASES_V)
+        cap_bench.read_branches(CASES / case, cap_bench.JUNCTION_BIASES_V)
     print(caught.value)
 
 
@@ -391,7 +392,7 @@ def test_garbled_junction_output_fails(case, message):
                                            ("model_macro_bias_shifted.txt", "pad biases are not")])
 def test_garbled_pad_sweep_fails(case, message):
     with pytest.raises(BenchError, match=message) as caught:
-        model_bench.read_macro_bias(CASES / case, np.linspace(0, 2.4, 17))
+        cap_bench.read_macro_bias(CASES / case, np.linspace(0, 2.4, 17))
     print(caught.value)
 
 
@@ -399,13 +400,13 @@ def test_ngspice_error_in_log_fails(tmp_path):
     (tmp_path / "deck.log").write_text("Warning: Model issue on line 232 :\nUnknown model type psp103va - ignored\n")
     process = subprocess.Popen([sys.executable, "-c", "pass"])
     with pytest.raises(BenchError, match="Unknown model type") as caught:
-        model_bench.finish_ngspice(tmp_path, "deck.sp", process)
+        spice_bench.finish_ngspice(tmp_path, "deck.sp", process)
     print(caught.value)
 
 
 def test_bench_outside_signoff_fails():
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    run = subprocess.run([sys.executable, "-m", "crowbar_pad.model_bench"], cwd=ROOT, env=environment,
+    run = subprocess.run([sys.executable, "-m", "crowbar_pad.cap_bench"], cwd=ROOT, env=environment,
                          capture_output=True, text=True, timeout=60)
     print(run.stderr.strip())
     assert run.returncode != 0
@@ -416,7 +417,7 @@ def test_bench_outside_signoff_fails():
 # wrapper
 
 def test_wrapper_is_read():
-    wrapper = model_bench.read_wrapper(CASES / "model_wrapper.spice")
+    wrapper = spice_bench.read_wrapper(CASES / "model_wrapper.spice")
     print(wrapper)
     assert wrapper == {"r_bus": 0.7, "r_vdd": pytest.approx(0.3), "well_model": "dsub_2kv_mod",
                        "well_area": 100.0, "well_perimeter": 40.0}
@@ -427,5 +428,5 @@ def test_wrapper_is_read():
                                            ("model_wrapper_missing.spice", "no such wrapper")])
 def test_wrapper_the_model_cannot_hold_fails(case, message):
     with pytest.raises(BenchError, match=message) as caught:
-        model_bench.read_wrapper(CASES / case)
+        spice_bench.read_wrapper(CASES / case)
     print(caught.value)

@@ -10,11 +10,12 @@ from crowbar_pad.model import (REFERENCE_C, Clamp, Inverter, LeakageTerm, RailRa
                                channel_law, cold_start, detector_tau, gate_hold, gate_lag, gate_release,
                                junction_law, sine_mean, standby_current, swing_current, thermal_voltage,
                                tunneling_law)
-from crowbar_pad.model_bench import (DECKS, FIT_TEMPS_C, BenchError, fill, find_devices, fit_channel_law,
-                                     fit_clamp, fit_junction_law, fit_string_diode, fit_tunneling_law, fit_well_law,
-                                     fit_transistor, inverter_lines, read_core, read_device_sweep, read_figure,
-                                     read_lag_ramp, read_lag_run, read_numbers, read_standby, read_string,
-                                     read_trigger_matrix, standby_terms, swing_deck, trigger_chain)
+from crowbar_pad.leakage_bench import (FIT_TEMPS_C, SWING_DECK, fit_channel_law, fit_clamp, fit_junction_law,
+                                       fit_string_diode, fit_tunneling_law, fit_well_law, fit_transistor,
+                                       read_device_sweep, read_lag_ramp, read_lag_run, read_standby, read_string,
+                                       read_trigger_matrix, standby_terms, trigger_chain)
+from crowbar_pad.spice_bench import (TEMPLATES, BenchError, bench_deck, fill, find_devices, inverter_lines,
+                                     read_core, read_figure, read_numbers)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -508,29 +509,29 @@ def test_a_swing_log_without_its_figure_fails_clearly(tmp_path):
 # decks
 
 @pytest.mark.parametrize("deck, names", [
-    ("leak_standby.sp", ["HEADER", "NETLIST", "WRAPPER", "PROBES", "TEMP_FROM", "TEMP_TO"]),
-    ("leak_string.sp", ["HEADER", "NETLIST", "PROBES", "TEMPS", "FORWARD_FROM", "FORWARD_TO", "FORWARD_STEP"]),
-    ("leak_coupling.sp", ["HEADER", "NETLIST", "WRAPPER", "SWING_HZ"]),
-    ("turnon_blocks.sp", ["HEADER", "NETLIST", "RESISTOR", "CAPACITOR", "INVERTER", "LOW_HZ", "RAIL_TO",
+    ("leak_standby.sp.in", ["HEADER", "NETLIST", "WRAPPER", "PROBES", "TEMP_FROM", "TEMP_TO"]),
+    ("leak_string.sp.in", ["HEADER", "NETLIST", "PROBES", "TEMPS", "FORWARD_FROM", "FORWARD_TO", "FORWARD_STEP"]),
+    ("leak_coupling.sp.in", ["HEADER", "NETLIST", "WRAPPER", "SWING_HZ"]),
+    ("turnon_blocks.sp.in", ["HEADER", "NETLIST", "RESISTOR", "CAPACITOR", "INVERTER", "LOW_HZ", "RAIL_TO",
                           "RAIL_STEP"]),
-    ("turnon_lag_devices.sp", ["HEADER", "NETLIST", "NMOS", "PMOS", "NMOS_SENSE", "PMOS_SENSE", "SWEEP_TO",
+    ("turnon_lag_devices.sp.in", ["HEADER", "NETLIST", "NMOS", "PMOS", "NMOS_SENSE", "PMOS_SENSE", "SWEEP_TO",
                                "SWEEP_STEP"]),
-    ("turnon_lag_matrix.sp", ["HEADER", "NETLIST", "DETECTOR", "X1", "X2", "RAIL_V", "GATE_BIASES", "MATRIX_HZ"]),
-    ("turnon_lag.sp", ["HEADER", "NETLIST", "RAMP_S", "RAMP_TOP", "SOURCE_OHM", "RAIL_F", "STEP_S", "STOP_S",
+    ("turnon_lag_matrix.sp.in", ["HEADER", "NETLIST", "DETECTOR", "X1", "X2", "RAIL_V", "GATE_BIASES", "MATRIX_HZ"]),
+    ("turnon_lag.sp.in", ["HEADER", "NETLIST", "RAMP_S", "RAMP_TOP", "SOURCE_OHM", "RAIL_F", "STEP_S", "STOP_S",
                        "FROM_V", "GAP_V"]),
 ])
 def test_each_deck_is_filled_by_the_names_the_bench_gives(deck, names):
-    text = fill(ROOT / DECKS / deck, {name: f"<{name.lower()}>" for name in names})
+    text = fill(ROOT / TEMPLATES / deck, {name: f"<{name.lower()}>" for name in names})
     print(f"{deck}: {len(text.splitlines())} lines")
     for name in names:
         assert f"<{name.lower()}>" in text, name
     with pytest.raises(BenchError, match="nothing fills"):
-        fill(ROOT / DECKS / deck, {name: "x" for name in names[1:]})
+        fill(ROOT / TEMPLATES / deck, {name: "x" for name in names[1:]})
 
 
 def test_swing_deck_runs_on_the_given_netlist(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
-    text = swing_deck("/run/header.spice", "/run/cells.spice", "/project/spice/crowbar_pad.spice")
+    text = bench_deck(SWING_DECK, "/run/header.spice", "/run/cells.spice", "/project/spice/crowbar_pad.spice")
     includes = [line for line in text.splitlines() if line.lower().startswith(".include")]
     print("\n".join(includes))
     assert includes[:3] == [".include /run/header.spice", ".include /run/cells.spice",
@@ -542,6 +543,5 @@ def test_swing_deck_without_the_wrapper_fails_clearly(tmp_path, monkeypatch):
     deck = tmp_path / "swing.sp"
     deck.write_text("\n".join(line for line in (ROOT / "benches" / "swing.sp").read_text().splitlines()
                               if "crowbar_pad.spice" not in line))
-    monkeypatch.setattr("crowbar_pad.model_bench.SWING_DECK", deck)
-    with pytest.raises(BenchError, match="does not include spice/crowbar_pad.spice once"):
-        swing_deck("/run/header.spice", "/run/cells.spice", "/project/spice/crowbar_pad.spice")
+    with pytest.raises(BenchError, match="includes spice/crowbar_pad.spice 0 times, once is expected"):
+        bench_deck(deck, "/run/header.spice", "/run/cells.spice", "/project/spice/crowbar_pad.spice")

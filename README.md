@@ -109,7 +109,7 @@ The core is extracted whole, with capacitance only, and judged on its own by `si
 
 ## Model
 
-`crowbar_pad/model.py` gives the pad capacitance against bias and frequency, the leakage against temperature and the clamp's turn-on. The `model` bench (`crowbar_pad/model_bench.py`) runs the block decks in `benches/model/` on the extracted core at each corner, fits the model's parameters to them and prints `cap_error_pct`, the largest difference of the model's pad capacitance from the macro's own `rf` figure over 3.1 to 10.6 GHz. It reads 0.26 to 0.40% over the four corners (`make model`, `runs/model.txt`). The diode terms come from the extracted core rather than the leaves, because the extracted devices run without the kit's pre-layout overlap. The model's other figures are in the datasheet.
+`crowbar_pad/model/` gives the pad capacitance against bias and frequency, the leakage against temperature and the clamp's turn-on. The `model` bench (`crowbar_pad/cap_bench.py`) runs the block decks in `benches/model/` on the extracted core at each corner, fits the model's parameters to them and prints `cap_error_pct`, the largest difference of the model's pad capacitance from the macro's own `rf` figure over 3.1 to 10.6 GHz. It reads 0.26 to 0.40% over the four corners (`make model`, `runs/model.txt`). The diode terms come from the extracted core rather than the leaves, because the extracted devices run without the kit's pre-layout overlap. The model's other figures are in the datasheet.
 
 Two planted circuit faults are judged in `signoff/crowbar_pad.toml`, each a one-hunk patch of a leaf schematic, whose size the leaf's layout script reads, then drawn and extracted again. One types Dn's finger width as 9 um for 0.9 um, which fails the pad capacitance row (167.3 to 181.1 fF over the corners) and, in a scratch copy run with `signoff sim` at ss_hot, moved the model's pad capacitance from 69.9 to 180.8 fF. The other types the detector resistor 5 um wide for 0.5 um, which cuts the detector's time constant tenfold and fails the clamp gate hold.
 
@@ -120,8 +120,8 @@ Two planted circuit faults are judged in `signoff/crowbar_pad.toml`, each a one-
 | `xschem/` | leaf schematics: `diode_p`, `diode_n`, `trigger`, `clamp` |
 | `spice/` | the core (`crowbar_pad_core.spice`), hand-written above the leaves, and its wrapper (`crowbar_pad.spice`) with the n-well junctions and the outer resistances |
 | `layout/` | Magic Tcl scripts, one a cell and one for the core, with the shared rule values (`rules.tcl`) and shapes (`shapes.tcl`), the rhigh marker fix, the antenna run, the stress path tables for the current check and the layout picture script |
-| `benches/` | ngspice testbenches, one a figure group, the PA cascode load, the crossing corners, the stress attempts' patches (`benches/attempts/`), the model's block decks (`benches/model/`) and the stress-level sweeps with the kit's pad diodes (`benches/sweeps.toml`) |
-| `crowbar_pad/` | Python: the pad admittance measurement (`rf.py`) and its post script, the finger merge of the extracted netlist, the model (`model.py`) and its bench (`model_bench.py`), the sweep records (`records.py`), the datasheet plots (`plots.py`), the current rule (`current_rule.py`), the GDS current check (`current_check.py`) and its route table writer (`route_table.py`) |
+| `benches/` | ngspice testbenches, one a figure group, the PA cascode load, the crossing corners, the stress attempts' patches (`benches/attempts/`), the templates of the model benches' block decks (`benches/model/*.sp.in`) and the stress-level sweeps with the kit's pad diodes (`benches/sweeps.toml`) |
+| `crowbar_pad/` | Python: the pad admittance measurement (`rf.py`) and its post script, the finger merge of the extracted netlist, the model (`model/`), its capacitance bench (`cap_bench.py`), its leakage and turn-on bench (`leakage_bench.py`) and their shared ngspice helpers (`spice_bench.py`), the sweep records (`records.py`), the datasheet plots (`plots.py`), the current rule (`current_rule.py`), the GDS current check (`current_check.py`) and its route table writer (`route_table.py`) |
 | `tests/` | pytest tests, with their input files in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `runs/` | recorded output of the design-review runs, the stress bound, the stress attempts, the kit IO cell's via measurement, the crossings, the timing of the extracted runs, the model and the stress-level sweeps |

@@ -2,7 +2,7 @@
 
 crowbar-pad is the ESD protection for the UWB transmitter output pad on IHP SG13G2. You place it between the bond pad and the PA's output, and it adds 65.2 to 70.0 fF to the pad from 3.1 to 10.6 GHz on the extracted layout, against a limit of 90 fF. A string of three p+/n-well diodes carries positive stress from the pad to VDD, where an RC-triggered NMOS clamp takes it to VSS, and an n+/p-substrate diode takes negative stress from VSS. The macro has no logic and no control pins. It holds the pad's 0 to 2 VDD swing with a mean pad current of 8.1 uA at ff, 85 C.
 
-Every figure here names the run that made it. "Extracted" figures come from the drawn core, extracted with capacitance only, inside its wrapper. "Model" figures come from the Python model `crowbar_pad/model.py`, whose parameters are fitted at each corner to block runs of the extracted core.
+Every figure here names the run that made it. "Extracted" figures come from the drawn core, extracted with capacitance only, inside its wrapper. "Model" figures come from the Python model `crowbar_pad/model/`, whose parameters are fitted at each corner to block runs of the extracted core.
 
 ## Ports
 
