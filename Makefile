@@ -11,6 +11,7 @@ LEAVES := diode_p diode_n trigger clamp
 CORE := build/layout/crowbar_pad_core.gds
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/crowbar_pad.toml
+CORNERS := tt ss_hot ss_cold ff_hot
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
@@ -128,24 +129,22 @@ crossings: netlists extracted
 
 # pad capacitance model against the extracted macro at each corner, with the
 # tables for the datasheet's plots
-MODEL_CORNERS := tt ss_hot ss_cold ff_hot
-
 .PHONY: model clamp_release
 
 model: extracted
 	@echo "The model against the extracted macro, from signoff sim $(CONFIG) model model_leakage, written by make model." >runs/model.txt
-	@for corner in $(MODEL_CORNERS); do \
+	@for corner in $(CORNERS); do \
 	  echo "running model at $$corner"; \
 	  signoff sim $(CONFIG) model model_leakage --corner $$corner --out build/model/$$corner | tee -a runs/model.txt || exit 1; \
 	done
 	@for table in model_cap model_bias model_leakage; do \
 	  bench=$$( [ $$table = model_leakage ] && echo model_leakage || echo model ); \
-	  { echo "# written by make model from signoff sim $(CONFIG) model model_leakage at $(MODEL_CORNERS)"; \
+	  { echo "# written by make model from signoff sim $(CONFIG) model model_leakage at $(CORNERS)"; \
 	    head -n 1 build/model/tt/spec/$$bench/tt/$$table.csv; \
-	    for corner in $(MODEL_CORNERS); do tail -n +2 build/model/$$corner/spec/$$bench/$$corner/$$table.csv; done; \
+	    for corner in $(CORNERS); do tail -n +2 build/model/$$corner/spec/$$bench/$$corner/$$table.csv; done; \
 	  } >runs/$$table.csv; \
 	done
-	@for corner in $(MODEL_CORNERS); do \
+	@for corner in $(CORNERS); do \
 	  echo "== model benches at $$corner, fitted parameters and block-run checks"; \
 	  for bench in model model_leakage; do \
 	    grep -v -e ': running ' build/model/$$corner/spec/$$bench/$$corner/command.log; \
