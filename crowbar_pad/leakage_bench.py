@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
+from crowbar_pad.channel_fit import fit_string
 from crowbar_pad.merge_fingers import number
 from crowbar_pad.model import (BOLTZMANN_EV, JUNCTION_XTI, LAG_FROM_V, LAG_GAP_V, REFERENCE_C, TRIGGER_NODES, Clamp,
-                               Inverter, LeakageTerm, RailRamp, StringDiode, Transistor, Trigger, block_current,
+                               Inverter, LeakageTerm, RailRamp, Transistor, Trigger, block_current,
                                cold_start, detector_tau, gate_hold, gate_lag, gate_release, kelvin, standby_current,
                                swing_current, thermal_voltage)
 from crowbar_pad.spice_bench import (TEMPLATES, WRAPPER, BenchError, bench_deck, bench_main, corner_temperature,
@@ -26,13 +27,6 @@ TABLE_TEMPS_C = (-40, 0, 27, 55, 85)
 
 # pad drive of the swing bench
 SWING_HZ = 3.1e9
-
-# forward sweep of one string diode in V, the range its channel is fitted
-# over (the swing puts each diode at VDD/3 at its peak), and the junction's
-FORWARD_SWEEP_V = (0.0, 0.7, 0.005)
-CHANNEL_FIT_FROM_V = 0.05
-CHANNEL_FIT_ABOVE_PEAK_V = 0.08
-JUNCTION_FIT_V = (0.35, 0.6)
 
 # clamp sweep, rail and gate together, and the range its law is fitted over
 RAIL_SWEEP_V = (2.5, 0.02)
@@ -128,44 +122,6 @@ def check_positive(temps_c, currents, what, least):
 FITS = {"channel": fit_channel_law, "tunneling": fit_tunneling_law, "junction": fit_junction_law}
 
 
-def fit_string_diode(temps_c, forward_v, channel_a, junction_a, vdd):
-    """The string diode's channel and junction laws from forward sweeps at the
-    fitting temperatures. The channel is fitted in log up to just above the
-    swing's peak forward bias of VDD/3."""
-    temps_c = np.asarray(temps_c, dtype=float)
-    window = (forward_v >= CHANNEL_FIT_FROM_V) & (forward_v <= vdd / 3 + CHANNEL_FIT_ABOVE_PEAK_V)
-    if window.sum() < 10 * len(np.unique(temps_c)) or np.any(channel_a[window] <= 0):
-        raise BenchError("the string diode's sweep holds too few positive channel currents to fit")
-
-    def misfit(parameters):
-        log_spec, power, pinch, slope, factor = parameters
-        trial = StringDiode(np.exp(log_spec), power, pinch, slope, factor, junction_current=0.0, junction_gap_ev=1.0)
-        return np.log(trial.channel(forward_v[window], temps_c[window])) - np.log(channel_a[window])
-
-    fit = least_squares(misfit, [np.log(1e-5), 1.0, -0.4, 5e-4, 1.0],
-                        bounds=([-40, -10, -2.0, -0.01, 0.5], [0, 20, 1.0, 0.01, 3.0]))
-    if not fit.success:
-        raise BenchError(f"the string diode's channel fit failed ({fit.message})")
-    log_spec, power, pinch, slope, factor = fit.x
-
-    # Is(T) from each sweep, then its law
-    span = (forward_v >= JUNCTION_FIT_V[0]) & (forward_v <= JUNCTION_FIT_V[1])
-    saturation = []
-    for celsius in np.unique(temps_c):
-        rows = span & (temps_c == celsius)
-        if rows.sum() < 5 or np.any(junction_a[rows] <= 0):
-            raise BenchError(f"the string diode's junction current at {celsius:g} C is missing or not positive")
-        excess = np.expm1(forward_v[rows] / thermal_voltage(celsius))
-        saturation.append(float(np.exp(np.mean(np.log(junction_a[rows] / excess)))))
-    junction = fit_junction_law(np.unique(temps_c), saturation)
-
-    diode = StringDiode(spec_current=float(np.exp(log_spec)), spec_power=float(power), pinch_v=float(pinch),
-                        pinch_slope=float(slope), slope_factor=float(factor),
-                        junction_current=junction["current"], junction_gap_ev=junction["energy_ev"])
-    residual = np.max(np.abs(np.exp(fit.fun) - 1)) * 100
-    return diode, residual
-
-
 def fit_clamp(rail_v, current_a):
     """K, Vt and a of the clamp's law, fitted in log over the fired range."""
     window = rail_v >= CLAMP_FIT_FROM_V
@@ -193,15 +149,6 @@ def read_standby(path, temps_c, probes):
         raise BenchError(f"{path}: the temperatures are not {temps_c[0]:g} to {temps_c[-1]:g} C a degree apart")
     return table[:, 1], {probe: table[:, 2 + index] for index, probe in enumerate(probes)}
 
-
-def read_string(path, temps_c, points, probes):
-    """Temperature, forward bias, anode current and the probes of each sweep."""
-    table = read_table(path, 3 + len(probes) + 1, len(temps_c) * points)
-    columns = table[:, 1:]
-    if not np.allclose(columns[:, 0], np.repeat(temps_c, points), atol=1e-6):
-        raise BenchError(f"{path}: the sweeps are not at {', '.join(f'{t:g}' for t in temps_c)} C")
-    return columns[:, 0], columns[:, 1], columns[:, 2], {probe: columns[:, 3 + index]
-                                                         for index, probe in enumerate(probes)}
 
 # the leakage and turn-on parts at one corner
 
@@ -268,31 +215,6 @@ def fit_standby(folder, common, devices, wells, vdd):
         progress(f"standby: {term.block} {term.mechanism} {term.current * 1e9:.4g} nA at {REFERENCE_C:g} C, {law}")
     progress(f"standby: the terms leave {unexplained * 100:.3f}% unexplained")
     return terms, temps_c, total
-
-
-def fit_string(folder, common, devices, vdd):
-    """The string diode from forward sweeps of Dp1 at the fitting temperatures."""
-    dp1 = devices["dp1"]
-    probes = [dp1.probe("xcore", variable) for variable in ("ids", "ijs", "ijd")]
-    start, stop, step = FORWARD_SWEEP_V
-    points = int(round((stop - start) / step)) + 1
-    (folder / "leak_string.sp").write_text(fill(TEMPLATES / "leak_string.sp.in", {
-        **common, "PROBES": " ".join(probes), "TEMPS": " ".join(f"{t:g}" for t in FIT_TEMPS_C),
-        "FORWARD_FROM": f"{start:g}", "FORWARD_TO": f"{stop:g}", "FORWARD_STEP": f"{step:g}"}))
-    run_deck(folder, "leak_string.sp", ["leak_string.txt"])
-    temps_c, forward, anode, values = read_string(folder / "leak_string.txt", FIT_TEMPS_C, points, probes)
-
-    # the channel is the model's drain current, the junction both of its junctions
-    channel = np.abs(values[probes[0]])
-    junction = np.abs(values[probes[1]]) + np.abs(values[probes[2]])
-    if np.any(np.abs(channel + junction - anode) > BALANCE_SHARE * np.abs(anode) + PROBE_FLOOR_A):
-        raise BenchError("the string diode's channel and junction do not add up to its anode current")
-    diode, residual = fit_string_diode(temps_c, forward, channel, junction, vdd)
-    progress(f"string diode: Ispec {diode.spec_current * 1e6:.4g} uA, power {diode.spec_power:.3g}, "
-             f"Vp {diode.pinch_v:.4g} V + {diode.pinch_slope * 1e3:.3g} mV/K, n {diode.slope_factor:.3g}, "
-             f"Is {diode.junction_current:.3g} A, Eg {diode.junction_gap_ev:.3g} eV, "
-             f"channel within {residual:.1f}% of the block run")
-    return diode
 
 
 def fit_coupling(folder, common):

@@ -6,14 +6,14 @@ import numpy as np
 import pytest
 from scipy.special import i0
 
-from crowbar_pad.model import (REFERENCE_C, Clamp, Inverter, LeakageTerm, RailRamp, StringDiode, Transistor, Trigger,
+from crowbar_pad.model import (REFERENCE_C, Clamp, Inverter, LeakageTerm, RailRamp, Transistor, Trigger,
                                channel_law, cold_start, detector_tau, gate_hold, gate_lag, gate_release,
                                junction_law, sine_mean, standby_current, swing_current, thermal_voltage,
                                tunneling_law)
 from crowbar_pad.leakage_bench import (FIT_TEMPS_C, SWING_DECK, fit_channel_law, fit_clamp, fit_junction_law,
-                                       fit_string_diode, fit_tunneling_law, fit_well_law, fit_transistor,
-                                       read_device_sweep, read_lag_ramp, read_lag_run, read_standby, read_string,
-                                       read_trigger_matrix, standby_terms, trigger_chain)
+                                       fit_tunneling_law, fit_well_law, fit_transistor, read_device_sweep,
+                                       read_lag_ramp, read_lag_run, read_standby, read_trigger_matrix, standby_terms,
+                                       trigger_chain)
 from crowbar_pad.spice_bench import (TEMPLATES, BenchError, bench_deck, fill, find_devices, inverter_lines,
                                      read_core, read_figure, read_numbers)
 
@@ -154,36 +154,6 @@ def test_standby_terms_must_explain_the_whole_current():
 
 
 # string diode and the swing
-
-def test_string_diode_channel_in_weak_and_strong_inversion():
-    diode = StringDiode(spec_current=1e-5, spec_power=1.0, pinch_v=-0.6, pinch_slope=0.0, slope_factor=1.0,
-                        junction_current=0.0, junction_gap_ev=1.11)
-    vt = float(thermal_voltage(REFERENCE_C))
-    off = -float(diode.channel(-2.0, REFERENCE_C))
-    weak = float(diode.channel(0.1, REFERENCE_C))
-    print(f"off {off:.4g} A, at 0.1 V {weak:.4g} A, ratio {weak / off:.4g}, exp(V/Vt) - 1 = {np.expm1(0.1 / vt):.4g}")
-    assert float(diode.channel(0.0, REFERENCE_C)) == 0.0
-    assert off == near(1e-5 * np.exp(-0.6 / vt), rel=1e-3)
-    assert weak / off == near(np.expm1(0.1 / vt), rel=1e-3)
-
-    # far into strong inversion, Ispec ((Vp + V) / 2 Vt)^2
-    strong = float(diode.channel(2.6, REFERENCE_C))
-    assert strong == near(1e-5 * (2.0 / (2 * vt)) ** 2, rel=1e-3)
-
-
-def test_string_diode_fit_recovers_a_known_diode():
-    diode = StringDiode(spec_current=1.8e-5, spec_power=1.8, pinch_v=-0.43, pinch_slope=6.8e-4, slope_factor=0.99,
-                        junction_current=5.7e-18, junction_gap_ev=1.11)
-    forward = np.tile(np.arange(0.0, 0.7001, 0.005), len(TEMPS))
-    temps_c = np.repeat(TEMPS, forward.size // len(TEMPS))
-    fitted, residual = fit_string_diode(temps_c, forward, diode.channel(forward, temps_c),
-                                        diode.junction(forward, temps_c), vdd=1.2)
-    print(f"fitted {fitted}, within {residual:.2g}%")
-    for name in ("spec_current", "spec_power", "pinch_v", "pinch_slope", "slope_factor"):
-        assert getattr(fitted, name) == near(getattr(diode, name), rel=1e-3), name
-    assert fitted.junction_current == near(5.7e-18, rel=1e-6)
-    assert fitted.junction_gap_ev == near(1.11, rel=1e-6)
-
 
 @pytest.mark.parametrize("amplitude", [0.5, 2.0, 8.0])
 def test_sine_mean_of_an_exponential_is_a_bessel_function(amplitude):
@@ -476,8 +446,6 @@ def test_garbled_standby_output_fails_clearly():
 def test_missing_outputs_fail_clearly(tmp_path):
     with pytest.raises(BenchError, match="no such simulation output"):
         read_standby(tmp_path / "leak_standby.txt", np.arange(-40.0, 86.0), [])
-    with pytest.raises(BenchError, match="no such simulation output"):
-        read_string(tmp_path / "leak_string.txt", FIT_TEMPS_C, 141, [])
     with pytest.raises(BenchError, match="no such simulation output"):
         read_numbers(tmp_path / "turnon_blocks.txt", 3)
 

@@ -1,7 +1,7 @@
 # crowbar-pad model: temperature and inversion
 
 import numpy as np
-from scipy.special import expit
+from scipy.special import wrightomega
 
 BOLTZMANN_EV = 8.617333262e-5
 ZERO_CELSIUS_K = 273.15
@@ -28,12 +28,21 @@ def activation(temp_c, energy_ev):
     return np.exp(-energy_ev / BOLTZMANN_EV * (1 / kelvin(temp_c) - 1 / kelvin(REFERENCE_C)))
 
 
+def inversion_charge(x):
+    """Normalised inversion charge q at the normalised potential x, from the
+    charge-voltage relation x = 2q + ln q of a long channel. It is e^x in
+    weak inversion and x/2 in strong, and q = W(2 e^x)/2 with W the Lambert
+    function, taken as Wright's omega so that it never overflows."""
+    return np.real(wrightomega(np.asarray(x, dtype=float) + np.log(2.0))) / 2
+
+
 def inversion(x):
-    """ln^2(1 + e^(x/2)), from e^x in weak inversion to x^2/4 in strong."""
-    return np.logaddexp(0.0, np.asarray(x, dtype=float) / 2) ** 2
+    """Normalised current F = q^2 + q at x, from e^x in weak inversion to
+    x^2/4 in strong."""
+    q = inversion_charge(x)
+    return q * q + q
 
 
 def inversion_slope(x):
-    """dF/dx of inversion(), ln(1 + e^(x/2)) / (1 + e^(-x/2))."""
-    x = np.asarray(x, dtype=float)
-    return np.logaddexp(0.0, x / 2) * expit(x / 2)
+    """dF/dx of inversion(), which is q itself."""
+    return inversion_charge(x)
