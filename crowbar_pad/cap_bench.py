@@ -198,7 +198,9 @@ def fit_well(biases, y_low, y_split):
     c0, phi, m = fit_depletion(biases, c_total, "well")
     resistance = np.real(1 / y_split)
     junction = Junction(c_fixed=0.0, c0=c0, phi=phi, m=m, r_series=float(np.median(resistance)))
-    return junction, float(np.max(np.abs(resistance / junction.r_series - 1)) * 100), 0.0
+    moves_pct = float(np.max(np.abs(resistance / junction.r_series - 1)) * 100)
+    loss_pct = float(np.max(np.abs(np.real(junction.admittance(SPLIT_HZ, biases)) / np.real(y_split) - 1)) * 100)
+    return junction, moves_pct, loss_pct
 
 
 def own_capacitance(tested, other, other_at_zero):
@@ -219,9 +221,12 @@ def fit_macro(branches, biases, own, forward_own, wrapper):
     junctions = {}
     for name in MOS_JUNCTIONS:
         tested, other = own[name]
-        forward = (FORWARD_BIASES_V, own_capacitance(*forward_own[name], other[zero])) if name in forward_own else ()
-        junctions[name] = fit_junction(biases, *branches[name], own_capacitance(tested, other, other[zero]), name,
-                                       *forward)
+        c_own = own_capacitance(tested, other, other[zero])
+        if name in forward_own:
+            junctions[name] = fit_junction(biases, *branches[name], c_own, name, FORWARD_BIASES_V,
+                                           own_capacitance(*forward_own[name], other[zero]))
+        else:
+            junctions[name] = fit_junction(biases, *branches[name], c_own, name)
     junctions["well"] = fit_well(biases, *branches["well"])
 
     # the wiring holds no junction, so take its mean over the biases
