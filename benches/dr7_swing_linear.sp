@@ -16,9 +16,8 @@ rchoke choke padx 2
 vsig sig 0 dc {vdd} ac 1 sin({vdd} {amp} {freq} 0 0 0)
 rsig sig padx 50
 
-* idle PA: the common-source device below the cascode is held off
-xpa padx vdd 0 src pa_cascode
-xmcs src 0 0 0 sg13_hv_nmos w=100u l=0.45u ng=10 m=1
+* idle PA
+xpa padx vdd 0 pa_idle
 
 * a kit MIM capacitor of about 90 fF in place of the macro, whose true mean current is zero
 vipad padx pad dc 0

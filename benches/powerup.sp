@@ -43,6 +43,11 @@ if ( abs(iclamp_max) > 1e29 or abs(idd_max) > 1e29 or abs(gate_max) > 1e29 )
   quit
 end
 
+* write the waveforms for the power-up record, VSS-pin current in A
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat v(vdd) v(xdut.gate) i(vivss)
+
 * print the figures
 let clamp_peak_ua = iclamp_max * 1e6
 let idd_peak_ua = idd_max * 1e6

@@ -13,9 +13,8 @@ lchoke vddx choke 5n
 rchoke choke padx 2
 vipad padx pad dc 0
 
-* idle PA: the common-source device below the cascode is held off
-xpa padx vddx 0 src pa_cascode
-xmcs src 0 0 0 sg13_hv_nmos w=100u l=0.45u ng=10 m=1
+* idle PA
+xpa padx vddx 0 pa_idle
 
 xdut pad vdd 0 crowbar_pad
 

@@ -3,8 +3,14 @@ crowbar-pad swing leakage
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
 
+* protection 0 is the macro, 1 the kit's pad diodes with the rail clamp
 * The control section sets the generator amplitude and the well presets.
-.param freq=3.1g amp={vdd} well1={vdd+0.23} well2={vdd+0.17}
+.param freq=3.1g amp={vdd} well1={vdd+0.23} well2={vdd+0.17} protection=0
+
+* signoff looks for each swept parameter in braces, and the .if lines name
+* parameters bare, so they read copies.
+.param kit_diodes={protection}
+.csparam kit_diodes={protection}
 
 * supply with its source resistance
 vsup vsup 0 dc {vdd}
@@ -18,17 +24,21 @@ rchoke choke padx 2
 vsig sig 0 dc {vdd} ac 1 sin({vdd} {amp} {freq} 0 0 0)
 rsig sig padx 50
 
-* idle PA: the common-source device below the cascode is held off
-xpa padx vdd 0 src pa_cascode
-xmcs src 0 0 0 sg13_hv_nmos w=100u l=0.45u ng=10 m=1
+* idle PA
+xpa padx vdd 0 pa_idle
 
+* protection under test
 vipad padx pad dc 0
+.if (kit_diodes == 1)
+xdut pad vdd 0 kit_pad
+.else
 xdut pad vdd 0 crowbar_pad
 
 * The operating point puts the pad at VDD, so each preset is the well's value
 * where the settled pad rises through VDD, which lies well above its mean.
 * The first guesses are those of the string at tt and ff_hot.
 .ic v(xdut.w1)={well1} v(xdut.w2)={well2}
+.endif
 
 * Use trapezoidal integration, whose capacitor current over each step is exactly
 * the charge step, so the window's average has no integration error. Gear at
@@ -36,7 +46,10 @@ xdut pad vdd 0 crowbar_pad
 .options method=trap
 
 .control
-save v(pad) v(xdut.w1) v(xdut.w2) i(vipad)
+save v(pad) i(vipad)
+if kit_diodes = 0
+  save v(xdut.w1) v(xdut.w2)
+end
 
 * timing, kept in the const plot so that every later plot sees it
 let sine = @vsig[sin]
@@ -55,29 +68,36 @@ let amp = vmid / abs(v(pad))
 alterparam amp = $&amp
 reset
 
-* Settle twice. Each pass sets the pad's peak to 2 VDD, since the string
-* leaks at the top of the swing, and takes the wells at the pad's last rise.
+* Settle twice. Each pass sets the pad's peak to 2 VDD, since the protection
+* leaks at the top of the swing, and takes the string's wells at the pad's
+* last rise.
 repeat 2
   tran $&step $&tsettle 0 $&step
-  let t_rise = 1e30
-  let w1_end = 1e30
-  let w2_end = 1e30
   let swing_max = 1e30
   let swing_mean = 1e30
-  meas tran t_rise when v(pad)=$&vmid rise=1 td=$&tlast
-  meas tran w1_end find v(xdut.w1) at=$&t_rise
-  meas tran w2_end find v(xdut.w2) at=$&t_rise
   meas tran swing_max max v(pad) from=$&tlast to=$&tsettle
   meas tran swing_mean avg v(pad) from=$&tlast to=$&tsettle
-  if ( t_rise > 1e29 or w1_end > 1e29 or w2_end > 1e29 or swing_max > 1e29 or swing_mean > 1e29 )
+  if ( swing_max > 1e29 or swing_mean > 1e29 )
     echo "swing: a settling measure failed"
     quit
+  end
+  if kit_diodes = 0
+    let t_rise = 1e30
+    let w1_end = 1e30
+    let w2_end = 1e30
+    meas tran t_rise when v(pad)=$&vmid rise=1 td=$&tlast
+    meas tran w1_end find v(xdut.w1) at=$&t_rise
+    meas tran w2_end find v(xdut.w2) at=$&t_rise
+    if ( t_rise > 1e29 or w1_end > 1e29 or w2_end > 1e29 )
+      echo "swing: a settling measure failed"
+      quit
+    end
+    alterparam well1 = $&w1_end
+    alterparam well2 = $&w2_end
   end
   let sine = @vsig[sin]
   let amp = sine[1] * (2 * vmid - swing_mean) / (swing_max - swing_mean)
   alterparam amp = $&amp
-  alterparam well1 = $&w1_end
-  alterparam well2 = $&w2_end
   reset
   destroy all
 end
@@ -88,6 +108,8 @@ tran $&step $&tstop 0 $&step
 let t_start = 1e30
 meas tran t_start when i(vipad)=0 rise=1 td=$&tlead
 let t_end = t_start + 100 * period
+
+* measure presets
 let pad_mean = 1e30
 let pad_max_v = 1e30
 let pad_min_v = 1e30
@@ -95,15 +117,25 @@ let w1_start = 1e30
 let w1_stop = 1e30
 let w2_start = 1e30
 let w2_stop = 1e30
+
 meas tran pad_mean avg i(vipad) from=$&t_start to=$&t_end
 meas tran pad_max_v max v(pad) from=$&t_start to=$&t_end
 meas tran pad_min_v min v(pad) from=$&t_start to=$&t_end
-meas tran w1_start find v(xdut.w1) at=$&t_start
-meas tran w1_stop find v(xdut.w1) at=$&t_end
-meas tran w2_start find v(xdut.w2) at=$&t_start
-meas tran w2_stop find v(xdut.w2) at=$&t_end
 
-* print only what was measured, so a failed measure leaves the figures missing
+* The kit pair has no wells, so its well figures are zero and not printed.
+if kit_diodes = 0
+  meas tran w1_start find v(xdut.w1) at=$&t_start
+  meas tran w1_stop find v(xdut.w1) at=$&t_end
+  meas tran w2_start find v(xdut.w2) at=$&t_start
+  meas tran w2_stop find v(xdut.w2) at=$&t_end
+else
+  let w1_start = 0
+  let w1_stop = 0
+  let w2_start = 0
+  let w2_stop = 0
+end
+
+* measure guard
 let measured = vector(8)
 let measured[0] = t_start
 let measured[1] = pad_mean
@@ -124,7 +156,9 @@ if ( vecmax(abs(measured)) < 1e29 and t_end < tstop )
   let source_amplitude_v = sine[1]
   echo "pad_mean_ua = $&pad_mean_ua"
   echo "pad_mean_signed_ua = $&pad_mean_signed_ua"
-  echo "well_drift_mv = $&well_drift_mv"
+  if kit_diodes = 0
+    echo "well_drift_mv = $&well_drift_mv"
+  end
   echo "pad_min_v = $&pad_min_v"
   echo "pad_max_v = $&pad_max_v"
   echo "source_amplitude_v = $&source_amplitude_v"

@@ -269,8 +269,8 @@ def command_powerup(arguments):
     rows = [{"time_us": f"{row[0] * 1e6:.5g}", "vdd_v": f"{row[1]:.5g}", "gate_v": f"{row[2]:.5g}",
              "vss_pin_ua": f"{row[3] * 1e6:.5g}"} for row in chosen]
     comments = [
-        f"made by python3 -m crowbar_pad.records powerup from signoff sim benches/sweeps.toml "
-        f"powerup_record at {arguments.corner}, extracted core",
+        f"made by python3 -m crowbar_pad.records powerup from signoff sim signoff/crowbar_pad.toml "
+        f"powerup at {arguments.corner}, extracted core",
         "VDD ramped from 0 in 10 us, 1 Ohm onto 20 pF",
         f"every {step}th of {data.shape[0]} simulated points is kept, and the current's peak",
         f"VSS pin peak {data[peak, 3] * 1e6:.4g} uA at {data[peak, 0] * 1e6:.4g} us",
@@ -279,8 +279,24 @@ def command_powerup(arguments):
     return 0
 
 
-def _figures_of(out, bench, corner, names):
-    folder = Path(out) / "spec" / bench / corner
+def _run_folder(out, bench, corner, protection):
+    """The one run of a bench at a corner with the given protection setting."""
+    found = []
+    for deck in sorted(Path(out).glob(f"spec/{bench}/*/run.sp")):
+        run_corner, parameters = _parameters(deck)
+        try:
+            setting = float(parameters.get("protection", "0"))
+        except ValueError:
+            raise RecordError(f"{deck}: protection is '{parameters['protection']}', not a number") from None
+        if run_corner == corner and setting == protection:
+            found.append(deck.parent)
+    if len(found) != 1:
+        raise RecordError(f"{out}: holds {len(found)} runs of bench {bench} at {corner} "
+                          f"with protection {protection:g}, not one")
+    return found[0]
+
+
+def _figures_of(folder, names):
     text = ""
     for name in ("run.log", "post.log"):
         if (folder / name).is_file():
@@ -299,29 +315,31 @@ def command_compare(arguments):
     lines = ["The kit's pad diodes (diodevdd_2kv from PAD to VDD, diodevss_2kv from VSS to PAD) with the",
              "project's trigger and clamp between the rails, beside the macro on its extracted core.",
              "The kit pair is a reference, not a product part. Made by python3 -m crowbar_pad.records compare",
-             "from signoff sim benches/sweeps.toml (rf_kit, swing_kit, tlp) and signoff/crowbar_pad.toml (rf, swing).",
-             "The macro runs on its extracted core. The kit pair's trigger and clamp are the leaf schematics.",
+             "from signoff sim signoff/crowbar_pad.toml (rf and swing at protection 0 and 1) and the TLP-style",
+             "records of benches/sweeps.toml (tlp). The macro runs on its extracted core. The kit pair's",
+             "trigger and clamp are the leaf schematics.",
              ""]
 
     # capacitance at the pad
     lines.append("Largest pad capacitance from 3.1 to 10.6 GHz, pad at VDD (fF)")
     lines.append(f"{'corner':<10}{'macro':>10}{'kit pair':>10}")
     for corner in corners:
-        macro = _figures_of(arguments.rf, "rf", corner, ["pad_cap_max_ff"])["pad_cap_max_ff"]
-        kit = _figures_of(arguments.rf_kit, "rf_kit", corner, ["pad_cap_max_ff"])["pad_cap_max_ff"]
+        macro = _figures_of(_run_folder(arguments.rf, "rf", corner, 0), ["pad_cap_max_ff"])["pad_cap_max_ff"]
+        kit = _figures_of(_run_folder(arguments.rf_kit, "rf", corner, 1), ["pad_cap_max_ff"])["pad_cap_max_ff"]
         lines.append(f"{corner:<10}{macro:>10.2f}{kit:>10.2f}")
     lines.append("")
 
     # swing leakage
     names = ["pad_mean_ua", "pad_max_v", "pad_min_v", "source_amplitude_v"]
-    macro = _figures_of(arguments.swing, "swing", arguments.swing_corner, names)
-    kit = _figures_of(arguments.swing_kit, "swing_kit", arguments.swing_corner, names)
+    macro = _figures_of(_run_folder(arguments.swing, "swing", arguments.swing_corner, 0), names)
+    kit_folder = _run_folder(arguments.swing_kit, "swing", arguments.swing_corner, 1)
+    kit = _figures_of(kit_folder, names)
     lines.append(f"3.1 GHz swing to 2 VDD at {arguments.swing_corner}, against the swing row's 10 uA limit")
     lines.append(f"{'':<10}{'mean uA':>12}{'pad min V':>12}{'pad max V':>12}{'source V':>12}")
     for name, figures in (("macro", macro), ("kit pair", kit)):
         lines.append(f"{name:<10}{figures['pad_mean_ua']:>12.4g}{figures['pad_min_v']:>12.3f}"
                      f"{figures['pad_max_v']:>12.3f}{figures['source_amplitude_v']:>12.3f}")
-    deck = Path(arguments.swing_kit) / "spec" / "swing_kit" / arguments.swing_corner / "run.sp"
+    deck = kit_folder / "run.sp"
     vdd = float(_parameters(deck)[1].get("vdd", "nan"))
     if not math.isfinite(vdd):
         raise RecordError(f"{deck}: sets no vdd")
@@ -376,17 +394,17 @@ def main(argv=None):
 
     powerup = commands.add_parser("powerup", help="decimate the power-up waveforms")
     powerup.add_argument("csv")
-    powerup.add_argument("data", help="the wrdata file of powerup_record")
+    powerup.add_argument("data", help="the wrdata file of a powerup run")
     powerup.add_argument("--corner", required=True)
     powerup.add_argument("--points", type=int, default=400)
     powerup.set_defaults(run=command_powerup)
 
     compare = commands.add_parser("compare", help="the kit pair beside the macro")
     compare.add_argument("output")
-    compare.add_argument("--rf", required=True)
-    compare.add_argument("--rf-kit", required=True)
-    compare.add_argument("--swing", required=True)
-    compare.add_argument("--swing-kit", required=True)
+    compare.add_argument("--rf", required=True, help="signoff sim --out folder of bench rf at protection 0")
+    compare.add_argument("--rf-kit", required=True, help="the same at protection 1")
+    compare.add_argument("--swing", required=True, help="signoff sim --out folder of bench swing at protection 0")
+    compare.add_argument("--swing-kit", required=True, help="the same at protection 1")
     compare.add_argument("--corners", default="tt,ss_hot,ss_cold,ff_hot")
     compare.add_argument("--swing-corner", default="ff_hot")
     compare.add_argument("--tlp-corners", default="tt,ss_hot")
