@@ -11,13 +11,27 @@ LEAVES := diode_p diode_n trigger clamp
 CORE := build/layout/crowbar_pad_core.gds
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/crowbar_pad.toml
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_hot
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-.PHONY: all netlists layout extracted test signoff clean antenna routes kit_io_current
+# corner list for signoff's --corner
+comma := ,
+empty :=
+space := $(empty) $(empty)
+CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
+
+RECORDS := dr1 dr2 dr3 dr4 dr7 l2 bound clamp_release
+ATTEMPTS := ps_attempt_1 ps_attempt_2 ps_attempt_3
+
+.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current
 
 all: netlists layout extracted
+
+# Python packages that pyproject.toml lists, with pytest
+packages:
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore $$(python3 -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*project["dependencies"], *project["optional-dependencies"]["test"])')
 
 netlists: $(NETLISTS)
 
@@ -49,8 +63,7 @@ build/layout/trigger.gds: layout/trigger.tcl xschem/trigger.sch layout/shapes.tc
 	@$(MAGIC) $< </dev/null >build/layout/trigger.log 2>&1 || { cat build/layout/trigger.log; exit 1; }
 	@python3 layout/gds_fix.py $@ $@
 
-# Draw the core from the leaf cells, then add the marker layers that Magic
-# leaves out of the rhigh.
+# core from the leaf cells, with the rhigh markers added
 $(CORE): layout/crowbar_pad_core.tcl layout/shapes.tcl layout/rules.tcl layout/gds_fix.py $(LEAVES:%=build/layout/%.gds)
 	@echo "drawing crowbar_pad_core"
 	@$(MAGIC) $< </dev/null >build/layout/crowbar_pad_core.log 2>&1 || { cat build/layout/crowbar_pad_core.log; exit 1; }
@@ -58,9 +71,8 @@ $(CORE): layout/crowbar_pad_core.tcl layout/shapes.tcl layout/rules.tcl layout/g
 
 layout: $(CORE)
 
-# Magic's extraction of the core with its parallel fingers merged, which the
-# locked rows simulate, since one PSP instance a finger is too slow for the
-# stress runs.
+# Merge the parallel fingers of Magic's extraction, which the locked rows
+# simulate. One PSP instance a finger is too slow for the stress runs.
 MERGED := build/merged/crowbar_pad_core.spice
 
 $(MERGED): $(CORE) crowbar_pad/merge_fingers.py $(NETLISTS)
@@ -75,41 +87,55 @@ test: netlists layout extracted
 	@python3 -m pytest -v tests; status=$$?; \
 	if [ $$status -eq 5 ]; then echo "pytest collected no tests"; exit 1; fi; exit $$status
 
+# Sign off every configuration. Only a last line of SIGNOFF PASS or
+# SIGNOFF OPEN is accepted, whatever signoff's exit status.
 signoff: netlists layout extracted
-	signoff run signoff/crowbar_pad_core.toml
-	signoff run $(CONFIG)
+	@verdict=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config | tee $$log || verdict=1; \
+	  case "$$(tail -n 1 $$log)" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+	    *) echo "$$config: the last line is not SIGNOFF PASS or SIGNOFF OPEN"; verdict=1 ;; \
+	  esac; \
+	done; \
+	exit $$verdict
+
+# datasheet results table from the last sign-off report
+results:
+	python3 -m crowbar_pad.results_table build/signoff/crowbar_pad/report.json doc/datasheet.md
 
 clean:
 	rm -rf build
 
-# design-review runs, each recorded in runs/
-.PHONY: review dr1 dr2 dr3 dr4 dr7 l2 bound crossings
+# single-run records: bench, corners and extra options of each
+RECORD_BENCH_dr1 := dr1_diode_rc
+RECORD_BENCH_dr2 := dr2_diode_channel
+RECORD_BENCH_dr3 := dr3_known_cap
+RECORD_BENCH_dr4 := dr4_trigger_cold
+RECORD_BENCH_dr7 := dr7_swing_linear
+RECORD_BENCH_l2 := l2_dp1_cap
+RECORD_BENCH_bound := string_bound
+RECORD_BENCH_clamp_release := clamp_release
+RECORD_CORNER_dr1 := ss_hot
+RECORD_CORNER_dr2 := ff_hot
+RECORD_CORNER_dr3 := tt
+RECORD_CORNER_dr4 := ss_cold
+RECORD_CORNER_dr7 := ff_hot
+RECORD_CORNER_l2 := tt
+RECORD_CORNER_bound := ss_hot
+RECORD_CORNER_clamp_release := $(CORNER_LIST)
+RECORD_OPTIONS_clamp_release := --out build/clamp_release
+
+# the bound's cases, which its deck echoes without a figure
+RECORD_AFTER_bound := grep -E '^(case|best)' build/signoff/crowbar_pad.sim.string_bound/spec/string_bound/ss_hot/run.log | tee -a runs/string_bound.txt
 
 review: dr1 dr2 dr3 dr4 dr7 l2
 
-dr1: netlists
-	signoff sim $(CONFIG) dr1_diode_rc --corner ss_hot | tee runs/dr1_diode_rc.txt
-
-dr2: netlists
-	signoff sim $(CONFIG) dr2_diode_channel --corner ff_hot | tee runs/dr2_diode_channel.txt
-
-dr3: netlists
-	signoff sim $(CONFIG) dr3_known_cap --corner tt | tee runs/dr3_known_cap.txt
-
-dr4: netlists
-	signoff sim $(CONFIG) dr4_trigger_cold --corner ss_cold | tee runs/dr4_trigger_cold.txt
-
-dr7: netlists
-	signoff sim $(CONFIG) dr7_swing_linear --corner ff_hot | tee runs/dr7_swing_linear.txt
-
-# Dp1's capacitance in the leaf schematic and in the extracted core
-l2: extracted
-	signoff sim $(CONFIG) l2_dp1_cap --corner tt | tee runs/l2_dp1_cap.txt
-
-# lowest pad voltage at 1 A of any three-diode string inside the pad capacitance limit
-bound: netlists
-	signoff sim $(CONFIG) string_bound --corner ss_hot | tee runs/string_bound.txt
-	grep -E '^(case|best)' build/signoff/crowbar_pad.sim.string_bound/spec/string_bound/ss_hot/run.log | tee -a runs/string_bound.txt
+$(RECORDS): %: netlists extracted
+	signoff sim $(CONFIG) $(RECORD_BENCH_$*) --corner $(RECORD_CORNER_$*) $(RECORD_OPTIONS_$*) | tee runs/$(RECORD_BENCH_$*).txt
+	$(RECORD_AFTER_$*)
 
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSING_CORNERS := ss_cold ff_hot_low ff_passives_wcs ss_passives_bcs
@@ -129,8 +155,6 @@ crossings: netlists extracted
 
 # pad capacitance model against the extracted macro at each corner, with the
 # tables for the datasheet's plots
-.PHONY: model clamp_release
-
 model: extracted
 	@echo "The model against the extracted macro, from signoff sim $(CONFIG) model model_leakage, written by make model." >runs/model.txt
 	@for corner in $(CORNERS); do \
@@ -152,18 +176,12 @@ model: extracted
 	done >runs/model_fits.txt
 	@echo "wrote runs/model.txt, runs/model_fits.txt, runs/model_cap.csv, runs/model_bias.csv and runs/model_leakage.csv"
 
-# the clamp's release with VDD held, at each corner
-clamp_release: netlists extracted
-	signoff sim $(CONFIG) clamp_release --corner tt,ss_hot,ss_cold,ff_hot --out build/clamp_release | tee runs/clamp_release.txt
-
 # stress-level sweeps, Touchstone views, power-up record and datasheet plots,
-# run outside CI from benches/sweeps.toml
+# run outside CI
 SWEEPS := benches/sweeps.toml
 SWEEP_JOBS := 4
 TLP_CORNERS := tt ss_hot
 TLP_VARIANTS := macro kit macro_no_pa kit_no_pa
-
-.PHONY: tlp rail_stress kit_compare touchstone powerup_record plots
 
 # protection and PA settings, modes and line amplitudes (V) of each variant
 TLP_SETTINGS_macro := --at protection=0 --at pa=1
@@ -222,42 +240,47 @@ rail_stress: netlists extracted
 	  | tee -a runs/rail_stress.txt || exit 1; \
 	echo "rail stress took $$((SECONDS - start)) s" | tee -a runs/rail_stress.txt
 
-
 # Capacitance, swing and pad voltage at 1 A of the kit pair beside the macro.
-# It reads the TLP-style records, so run make tlp first.
+# It reads the TLP-style records, so run make tlp first. The kit pair misses
+# the swing row, so signoff sim exits 1 there, and the record fails instead
+# on any figure that a run did not print.
 kit_compare: netlists extracted
 	@mkdir -p runs build/sweeps
 	@start=$$SECONDS; \
-	signoff sim $(CONFIG) rf --corner tt,ss_hot,ss_cold,ff_hot -j $(SWEEP_JOBS) --out build/sweeps/rf || exit 1; \
-	signoff sim $(SWEEPS) rf_kit --corner tt,ss_hot,ss_cold,ff_hot -j $(SWEEP_JOBS) --out build/sweeps/rf_kit || exit 1; \
+	signoff sim $(CONFIG) rf --corner $(CORNER_LIST) -j $(SWEEP_JOBS) --out build/sweeps/rf || exit 1; \
+	signoff sim $(CONFIG) rf --corner $(CORNER_LIST) -j $(SWEEP_JOBS) --at protection=1 --out build/sweeps/rf_kit || exit 1; \
 	signoff sim $(CONFIG) swing --corner ff_hot --out build/sweeps/swing || exit 1; \
-	signoff sim $(SWEEPS) swing_kit --corner ff_hot --out build/sweeps/swing_kit || exit 1; \
-	python3 -m crowbar_pad.records compare runs/kit_compare.txt --rf build/sweeps/rf --rf-kit build/sweeps/rf_kit \
+	signoff sim $(CONFIG) swing --corner ff_hot --at protection=1 --out build/sweeps/swing_kit; \
+	python3 -m crowbar_pad.records compare runs/kit_compare.txt --corners $(CORNER_LIST) \
+	  --rf build/sweeps/rf --rf-kit build/sweeps/rf_kit \
 	  --swing build/sweeps/swing --swing-kit build/sweeps/swing_kit || exit 1; \
 	echo "kit comparison took $$((SECONDS - start)) s"
 
 # one-port views of the extracted macro at each corner, not committed
 touchstone: netlists extracted
 	@mkdir -p build/views
-	@for corner in tt ss_hot ss_cold ff_hot; do \
+	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) rf --corner $$corner --out build/touchstone/$$corner || exit 1; \
 	  cp build/touchstone/$$corner/spec/rf/$$corner/pad.s1p build/views/crowbar_pad_$$corner.s1p || exit 1; \
 	  echo "wrote build/views/crowbar_pad_$$corner.s1p"; \
 	done
 
-# power-up waveforms at the fast corner, decimated for the datasheet
+# Record the power-up waveforms at the fast corner, decimated for the
+# datasheet. Setting temp runs the power-up rows once, at the corner's own
+# temperature, in place of their temperature sweep.
 powerup_record: netlists extracted
 	@mkdir -p runs
-	signoff sim $(SWEEPS) powerup_record --corner ff_hot --out build/sweeps/powerup_record | tee runs/powerup_record.txt
+	@rm -rf build/sweeps/powerup_record
+	signoff sim $(CONFIG) powerup --corner ff_hot --at temp=85 --out build/sweeps/powerup_record | tee runs/powerup_record.txt
 	python3 -m crowbar_pad.records powerup runs/powerup_ff_hot.csv \
-	  build/sweeps/powerup_record/spec/powerup_record/ff_hot/powerup.dat --corner ff_hot
+	  build/sweeps/powerup_record/spec/powerup/ff_hot*/powerup.dat --corner ff_hot
 
 # datasheet plots from the records in runs/ and the drawn core
 plots: $(CORE)
 	python3 -m crowbar_pad.plots --runs runs --doc doc --layout $(CORE)
 
 # The three recorded attempts at the positive-to-VSS stress figure. Each is
-# patched into a scratch copy of the tracked tree and run there; attempt 3
+# patched into a scratch copy of the tracked tree and run there. Attempt 3
 # is the design as built, drawn and extracted.
 ATTEMPT_WORDS_1 := string diodes at l 0.45 um and 250 um of width (lever: diode R C), on the schematic
 ATTEMPT_WORDS_2 := Dp2 and Dp3 three times as wide as Dp1 (lever: tapered string), on the schematic
@@ -269,11 +292,9 @@ ATTEMPT_BUILD_1 := netlists
 ATTEMPT_BUILD_2 := netlists
 ATTEMPT_BUILD_3 := netlists layout extracted
 
-.PHONY: ps_attempts ps_attempt_1 ps_attempt_2 ps_attempt_3
+ps_attempts: $(ATTEMPTS)
 
-ps_attempts: ps_attempt_1 ps_attempt_2 ps_attempt_3
-
-ps_attempt_1 ps_attempt_2 ps_attempt_3: ps_attempt_%:
+$(ATTEMPTS): ps_attempt_%:
 	@echo "running stress attempt $*"
 	@rm -rf build/attempts/$* && mkdir -p build/attempts/$*
 	@git ls-files -z | rsync -a --from0 --files-from=- ./ build/attempts/$*/
@@ -298,10 +319,10 @@ ps_attempt_1 ps_attempt_2 ps_attempt_3: ps_attempt_%:
 antenna: $(CORE)
 	python3 layout/antenna.py $(CORE) --cell crowbar_pad_core --out build/antenna
 
-# the route table of the README and the datasheet, from the GDS current check
+# route table of the datasheet, from the GDS current check
 routes: $(CORE)
 	python3 -m crowbar_pad.current_check $(CORE) --paths layout/stress_paths.toml --markdown build/routes.md
-	python3 -m crowbar_pad.route_table build/routes.md README.md doc/datasheet.md
+	python3 -m crowbar_pad.route_table build/routes.md doc/datasheet.md
 
 # The via limit of the current rule, measured on the kit's analog IO pad
 # cell. The kit cell misses the rule at Metal2, TopVia1 and TopVia2, so the
