@@ -104,7 +104,7 @@ signoff: netlists layout extracted
 
 # datasheet results table from the last sign-off report
 results:
-	python3 -m crowbar_pad.results_table build/signoff/crowbar_pad/report.json doc/datasheet.md
+	python3 -m crowbar_pad.results_table build/signoff/crowbar_pad/report.json doc/datasheet.md --corners $(CORNER_LIST)
 
 clean:
 	rm -rf build
