@@ -21,9 +21,9 @@ def test_documents_carry_the_checked_table():
         pytest.fail(f"no core layout at {CORE_GDS}; run make layout first")
     drawing, results, figures, reference = current_check.check(CORE_GDS, ROOT / TABLE)
     table = current_check.markdown(drawing, TABLE, results, figures, reference)
-    for document in (ROOT / "README.md", ROOT / "doc" / "datasheet.md"):
-        print(f"comparing the route table of {document.name}")
-        assert block(document.read_text()).rstrip() == table.rstrip(), f"{document.name}: run make routes"
+    document = ROOT / "doc" / "datasheet.md"
+    print(f"comparing the route table of {document.name}")
+    assert block(document.read_text()).rstrip() == table.rstrip(), f"{document.name}: run make routes"
 
 
 def test_insert_replaces_the_block():

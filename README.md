@@ -2,7 +2,7 @@
 
 crowbar-pad is a low-capacitance ESD protection macro for the UWB transmitter output pad of a wireless microcontroller on IHP SG13G2. It adds at most 90 fF to the pad from 3.1 to 10.6 GHz. The pad sees a string of three p+/n-well diodes to VDD and one n+/p-substrate diode to VSS. Each diode is the drain junction of a gate-off sg13_hv device, because the pad swings from 0 to twice VDD. Positive stress is carried through the string onto VDD, where an RC-triggered thin-oxide NMOS clamp takes it to VSS. The trigger sits between the rails, so it adds no load to the pad. The macro has no logic, so it has no logic bench or flow.
 
-The datasheet, `doc/datasheet.md`, tells you how to place and use the macro and gives every figure with the run that made it.
+The crowbar-pad datasheet tells you how to place and use the macro and gives every figure with the run that made it.
 
 ```
     PAD ──┬─────────────┬──────────────────────────────────┐
@@ -15,41 +15,37 @@ The datasheet, `doc/datasheet.md`, tells you how to place and use the macro and 
                      VSS
 ```
 
+## Headline rows
+
+These are the specification's main rows. Every row is judged by `signoff run signoff/crowbar_pad.toml` on the extracted core in its wrapper, at tt, ss_hot, ss_cold and ff_hot. The measured figures, with the run that made them, are in the crowbar-pad datasheet, section "Results".
+
+| Row | Limit |
+|---|---|
+| pad capacitance, 3.1 to 10.6 GHz, pad at VDD | at most 90 fF |
+| insertion loss at 10.6 GHz | at most 0.3 dB |
+| peak pad voltage, 1 A positive-to-VSS pulse | at most 7 V |
+| clamp gate hold during the pulse | at least 0.9 of the rail |
+| clamp peak current during a 10 us power-up | at most 100 uA |
+| mean pad current in the 0 to 2 VDD swing at 3.1 GHz, ff_hot | at most 10 uA |
+| standby current, tt and ff_hot | at most 1 uA and 50 uA |
+
+The positive-to-VSS stress rows are missed and recorded as out of reach, because no three-diode string inside the capacitance limit can carry 1 A at 7 V on the kit's cards. The crowbar-pad datasheet explains the bound and the three recorded attempts in section "Unmet stress rows", and the failure log records them. The stress figures are circuit-level estimates, because the device models have no snapback, self-heating or well PNP.
+
+## Ports
+
 | Port | Direction | Description |
 |---|---|---|
 | PAD | inout | transmitter output pad, DC at VDD through the PA's choke, 0 to 2 VDD at 3.1 to 10.6 GHz |
 | VDD | supply | 1.08 to 1.32 V core supply, also the ESD discharge rail |
 | VSS | ground | p-substrate ground |
 
-## Results
-
-Every row is judged by `signoff run signoff/crowbar_pad.toml` on the extracted core in its wrapper. The extracted figures below come from `signoff run signoff/crowbar_pad.toml` in a clean clone on the commit that redrew the stress paths, and the schematic figures from `signoff sim signoff/crowbar_pad.toml rf stress_ps powerup swing standby --schematic` on the same tree. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The stress figures are circuit-level estimates, because the device models have no snapback, self-heating or well PNP.
-
-| Row | Limit | Extracted | Schematic | Where | Status |
-|---|---|---|---|---|---|
-| pad capacitance, 3.1 to 10.6 GHz | at most 90 fF | 69.97 fF | 56.04 fF | ss_hot | met |
-| insertion loss at 10.6 GHz | at most 0.3 dB | 0.1075 dB | 0.0871 dB | ss_hot | met |
-| peak pad voltage, positive-to-VSS, 1 A | at most 7 V | 25.74 V | 26.08 V | ss_hot | missed, recorded as out of reach |
-| the same at typical | at most 7 V | 24.97 V | 25.30 V | tt | missed, recorded as out of reach |
-| the same at every corner | at most 7 V | 25.74 V | 26.08 V | ss_hot | missed, recorded as out of reach |
-| clamp gate hold | at least 0.9 | 0.968 | 0.972 | ff_hot | met |
-| clamp gate hold, 8 mismatch samples | at least 0.9 | 0.99997 | 0.975 | tt | met |
-| power-up clamp peak, fast corner | at most 100 uA | 8.17 uA | 8.16 uA | ff_hot, 85 C | met |
-| power-up clamp peak, every corner | at most 100 uA | 8.17 uA | 8.16 uA | ff_hot | met |
-| mean pad current in the 3.1 GHz swing | at most 10 uA | 8.07 uA | 7.60 uA | ff_hot | met |
-| standby current, typical | at most 1 uA | 0.108 uA | 0.109 uA | tt | met |
-| standby current, fast | at most 50 uA | 6.51 uA | 6.51 uA | ff_hot | met |
-| model against the extracted macro | at most 10% | 0.40% | | ss_hot | met |
-
-The pad capacitance is 65.2 to 70.0 fF extracted over the corners and 52.0 to 56.0 fF on the schematic. The larger, extracted figure is the one to quote. Extraction now adds 14 fF at ss_hot, because the stress paths are drawn for 1 A: each anode and cathode drain has 2 cuts at every level and a TopMetal1 collector, and the pad pin sits on a TopMetal1 plate (see the failure log). The extracted devices lose the kit's pre-layout overlap capacitance, which took Dp1 from 69.0 fF in the leaf to 53.2 fF in the earlier drawn core at 0.3 V reverse (`make l2`). The stretch rows read 69.97 fF against 70 fF (met by 0.03 fF) and, at ss_hot, 30.2 V positive-to-VDD, 12.5 V negative-to-VSS and 14.3 V negative-to-VDD against 7 V (missed).
-
-The string can't carry the 1 A positive-to-VSS pulse at 7 V inside the capacitance limit (design review DR1). A sweep of every three-diode string of 0.4 to 2.4 um, sized to exactly 90 fF, reaches 18.6 V at best with VDD held at 0 V (`make bound`), and the swing row fixes the string's W/l. In `stress_ps` the clamp fires, but the string passes little current to VDD, which peaks near 1 V. The n-well junction under Dp1 breaks down near 10.7 V and takes most of what the macro draws, and the PA cascode carries much of the pulse. At ff_hot the pad and the PA ring, which belongs to the device cards and not to the time step. The three attempts on the stress figure are recorded in `runs/ps_attempt_1.txt` to `runs/ps_attempt_3.txt` (`make ps_attempts`), the bound and the attempts are described in `doc/failures.md`, and the stress rows are listed in `signoff/pending` as recorded out of reach.
-
-The crossings of the specification's ranges (slow and cold, ff at 85 C and 1.08 V, ff devices with wcs passives at -40 C and ss devices with bcs passives at 85 C) were run with `make crossings` on the redrawn, extracted core. Every block works there, and every row that applies there is met (`runs/crossings.txt`). The largest power-up peak, 17.0 uA, is at ff devices with wcs passives, 85 C.
-
 ## Running it
 
-You need the tools that the project calls, as installed on the chip machines: xschem, Magic, ngspice with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`, which judges every row. The Python packages are numpy, scipy, scikit-rf, matplotlib, pytest, klayout and networkx (`python3 -m pip install numpy scipy scikit-rf matplotlib pytest klayout networkx`).
+You need the tools that the project calls, as installed on the chip machines: xschem, Magic, KLayout, ngspice with the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and the sign-off command `signoff`, which judges every row. Install the Python packages that `pyproject.toml` lists with
+
+```
+make packages
+```
 
 Run the tests with
 
@@ -63,9 +59,15 @@ and the sign-off with
 make signoff
 ```
 
-Both netlist the xschem leaves into `build/`, draw the layout into `build/layout/` and write the extracted core into `build/merged/` first. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which also lists every part of the specification not built yet. `.ci/run` installs the packages, builds from source, runs both and prints the pending list.
+Both netlist the xschem leaves into `build/`, draw the layout into `build/layout/` and write the extracted core into `build/merged/` first. `make signoff` runs `signoff run` on every configuration in `signoff/` and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which also lists every part of the specification not built yet. After a sign-off, `make results` writes the datasheet's results table from the report of `signoff/crowbar_pad.toml`. `.ci/run` installs the packages, builds from source, runs the tests and the sign-off and prints the pending list.
 
-While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. The model against the extracted macro is `make model`, the clamp's release is `make clamp_release`, and the stress-level sweeps are `make tlp`, `make rail_stress`, `make kit_compare` and `make powerup_record`, run from `benches/sweeps.toml` outside CI. Each records what it printed in `runs/`. `make plots` draws the datasheet's pictures from those records, and `make touchstone` writes the extracted macro's one-port views into `build/views/`. `make antenna` runs the kit's antenna deck on the core, `make routes` writes the route table from the GDS current check, `make kit_io_current` measures the via limit on the kit's IO cell, and `make ps_attempts` reruns the three recorded stress attempts into `runs/ps_attempt_1.txt` to `runs/ps_attempt_3.txt`.
+While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. The model against the extracted macro is `make model`, the clamp's release is `make clamp_release`, and the stress-level sweeps and records are `make tlp`, `make rail_stress`, `make kit_compare` and `make powerup_record`, which run outside CI. Each records what it printed in `runs/`. `make plots` draws the datasheet's pictures from those records, and `make touchstone` writes the extracted macro's one-port views into `build/views/`. `make antenna` runs the kit's antenna deck on the core, `make routes` writes the route table into the datasheet from the GDS current check, `make kit_io_current` measures the via limit on the kit's IO cell, and `make ps_attempts` reruns the three recorded stress attempts into `runs/ps_attempt_1.txt` to `runs/ps_attempt_3.txt`.
+
+The crossings of the specification's ranges (slow and cold, ff at 85 C and 1.08 V, ff devices with wcs passives at -40 C and ss devices with bcs passives at 85 C) were run with `make crossings` on the redrawn, extracted core. Every block works there, and every row that applies there is met (`runs/crossings.txt`). The largest power-up peak, 17.0 uA, is at ff devices with wcs passives, 85 C.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/` that prints its figures as `name = value`. A failed `meas` in ngspice keeps the value that its vector held before, so a stale figure can pass for a measured one. Every bench therefore presets each measured vector to a value that no run gives (1e30, or -1 for a time) and prints its figures only when every measure has changed it. The `rf`, `swing`, `tlp` and `rail_stress` benches take a `protection` parameter, 0 for the macro (the default) and 1 for the kit's pad diodes `diodevdd_2kv` and `diodevss_2kv` with the project's trigger and clamp, which serve as a reference only. The PA cascode and the idle PA that the benches hang on the pad are in `benches/pa_cascode.inc`.
 
 ## Design notes
 
@@ -75,27 +77,8 @@ The trigger's rhigh (0.5 by 76 um) and 2 pF of MIM give a time constant of 293 n
 
 The wrapper `spice/crowbar_pad.spice` holds the drawn core and what extraction can't give. The n-well junctions to the substrate (Dw1 to Dw3) use the kit's `dsub_2kv_mod` with the drawn well's area (735.46 um2) and perimeter (108.6 um), because the MOS model stops at the well and extraction gives no well junction. `tests/test_wells.py` checks these against the GDS. The pad bus from the bond pad to the core (0.5 Ohm) and the rail to the core (0.2 Ohm) are estimates. A resistor inside the core would short one drawn net in LVS, so the routes inside the core carry no resistor.
 
-Every route and via that a stress mode's whole current crosses is drawn for 1 A for 100 ns. The rule comes from the adiabatic heating of a line at a 100 K rise (12.40 um/A on Metal1, 10.04 um/A on Metal2 to Metal5, 2.25 um/A on TopMetal1, 1.53 um/A on TopMetal2), and no cut carries more than 20.8 mA, as a Via1 cut on the pad-diode landing of the kit's analog IO pad cell does at 1 A. The datasheet's Current rule section gives the derivation. `crowbar_pad/current_check.py` checks every stress path on the GDS, pytest runs it on the built core, and a planted strap with one row of cuts (`tests/faults/dp3_strap_one_row.patch`) must fail it. The table below is written by `make routes` from its report.
+Every route and via that a stress mode's whole current crosses is drawn for 1 A for 100 ns. The rule comes from the adiabatic heating of a line at a 100 K rise (12.40 um/A on Metal1, 10.04 um/A on Metal2 to Metal5, 2.25 um/A on TopMetal1, 1.53 um/A on TopMetal2), and no cut carries more than 20.8 mA, as a Via1 cut on the pad-diode landing of the kit's analog IO pad cell does at 1 A. `crowbar_pad/current_check.py` checks every stress path on the GDS, pytest runs it on the built core, and a planted strap with one row of cuts (`tests/faults/dp3_strap_one_row.patch`) must fail it. The route table that `make routes` writes from its report, and the derivation of the rule, are in the crowbar-pad datasheet, section "Current rule".
 
-<!-- route table: written by make routes from the GDS current check -->
-Made by `python3 -m crowbar_pad.current_check` from crowbar_pad_core.gds and layout/stress_paths.toml.
-
-| Path | From | To | Current | Narrowest metal, needed | Fewest cuts, needed | Status |
-|---|---|---|---|---|---|---|
-| pad_dn | PAD | dn_k | 1 A | TopMetal1 8.11 um, 2.25 um | TopVia2 52, 48 | met |
-| pad_dp1 | PAD | dp1_a | 1 A | TopMetal1 8.11 um, 2.25 um | TopVia2 52, 48 | met |
-| w1 | dp1_k | dp2_a | 1 A | TopMetal1 3.30 um, 2.25 um | TopVia1 64, 48 | met |
-| w2 | dp2_k | dp3_a | 1 A | TopMetal1 3.30 um, 2.25 um | TopVia1 64, 48 | met |
-| dp3_vdd | dp3_k | VDD | 1 A | TopMetal1 3.30 um, 2.25 um | TopVia1 64, 48 | met |
-| vdd_drains | VDD | clamp_drain_upper+clamp_drain_lower | 1 A | TopMetal1 4.00 um, 2.25 um | TopVia1 412, 48 | met |
-| sources_vss | clamp_source_upper+clamp_source_lower | VSS | 1 A | TopMetal1 4.00 um, 2.25 um | TopVia1 412, 48 | met |
-| vss_dn | VSS | dn_a | 1 A | TopMetal1 2.30 um, 2.25 um | TopVia1 62, 48 | met |
-
-- NWell (31.26, 37.94; 59.7, 63.8): 120 anode(s), largest distance to an n-tap 2.54 um
-- NWell (0.94, 37.98; 29.38, 63.84): 120 anode(s), largest distance to an n-tap 2.54 um
-- NWell (61.58, 37.98; 90.02, 63.84): 120 anode(s), largest distance to an n-tap 2.54 um
-- n+ on the net of dn_k (24 piece(s)): spacing to the nearest NWell 1.13 um
-<!-- end of route table -->
 
 ## Layout
 
@@ -120,8 +103,8 @@ Two planted circuit faults are judged in `signoff/crowbar_pad.toml`, each a one-
 | `xschem/` | leaf schematics: `diode_p`, `diode_n`, `trigger`, `clamp` |
 | `spice/` | the core (`crowbar_pad_core.spice`), hand-written above the leaves, and its wrapper (`crowbar_pad.spice`) with the n-well junctions and the outer resistances |
 | `layout/` | Magic Tcl scripts, one a cell and one for the core, with the shared rule values (`rules.tcl`) and shapes (`shapes.tcl`), the rhigh marker fix, the antenna run, the stress path tables for the current check and the layout picture script |
-| `benches/` | ngspice testbenches, one a figure group, the PA cascode load, the crossing corners, the stress attempts' patches (`benches/attempts/`), the templates of the model benches' block decks (`benches/model/*.sp.in`) and the stress-level sweeps with the kit's pad diodes (`benches/sweeps.toml`) |
-| `crowbar_pad/` | Python: the pad admittance measurement (`rf.py`) and its post script, the finger merge of the extracted netlist, the model (`model/`), its capacitance bench (`cap_bench.py`), its leakage and turn-on bench (`leakage_bench.py`) and their shared ngspice helpers (`spice_bench.py`), the sweep records (`records.py`), the datasheet plots (`plots.py`), the current rule (`current_rule.py`), the GDS current check (`current_check.py`) and its route table writer (`route_table.py`) |
+| `benches/` | ngspice testbenches, one a figure group, the PA cascode and idle PA (`pa_cascode.inc`), the kit's pad-diode reference (`kit_pad.inc`), the crossing corners, the stress attempts' patches (`benches/attempts/`), the templates of the model benches' block decks (`benches/model/*.sp.in`) and the stress-level sweeps (`benches/sweeps.toml`) |
+| `crowbar_pad/` | Python: the pad admittance measurement (`rf.py`) and its post script, the finger merge of the extracted netlist, the model (`model/`), its capacitance bench (`cap_bench.py`), its leakage and turn-on bench (`leakage_bench.py`) and their shared ngspice helpers (`spice_bench.py`), the sweep records (`records.py`), the datasheet plots (`plots.py`) and results table (`results_table.py`), the current rule (`current_rule.py`), the GDS current check (`current_check.py`) and its route table writer (`route_table.py`) |
 | `tests/` | pytest tests, with their input files in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `runs/` | recorded output of the design-review runs, the stress bound, the stress attempts, the kit IO cell's via measurement, the crossings, the timing of the extracted runs, the model and the stress-level sweeps |

@@ -40,25 +40,13 @@ The clamp and the trigger are thin-oxide devices, rated 1.6 V. During a stress t
 
 ## Results
 
-The extracted figures are those of `signoff run signoff/crowbar_pad.toml` in a clean clone on the commit that redrew the stress paths, which judges every row at every corner on the extracted core, given at the corner where the row is worst. `signoff sim signoff/crowbar_pad.toml BENCH --corner C` gives the same figure for one bench at one corner. The model figures come from `make model` (`runs/model.txt`) at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C).
+Every row is judged by `signoff run signoff/crowbar_pad.toml` on the extracted core in its wrapper, at each corner that the row names, and `make results` writes the table below from that run's report. Each corner column gives the row's worst value at that corner, over any mismatch samples or temperatures that the row names, and the worst of the row is in bold. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). `signoff sim signoff/crowbar_pad.toml BENCH --corner C` gives the figures of one bench at one corner.
 
-| Row | Limit | Extracted | Model | Corner | Bench | Status |
-|---|---|---|---|---|---|---|
-| pad capacitance, 3.1 to 10.6 GHz | at most 90 fF | 69.97 fF | 69.86 fF | ss_hot | rf, model | met |
-| insertion loss at 10.6 GHz | at most 0.3 dB | 0.1075 dB | not modelled | ss_hot | rf | met |
-| peak pad voltage, positive to VSS, 1 A | at most 7 V | 25.74 V | not modelled | ss_hot | stress_ps | missed, recorded as out of reach |
-| the same at typical | at most 7 V | 24.97 V | not modelled | tt | stress_ps | missed, recorded as out of reach |
-| the same at every corner | at most 7 V | 25.74 V | not modelled | ss_hot | stress_ps | missed, recorded as out of reach |
-| clamp gate hold | at least 0.9 | 0.968 | not modelled | ff_hot | stress_ps | met |
-| clamp gate hold, 8 mismatch samples | at least 0.9 | 0.99997 | not modelled | tt | stress_ps | met |
-| power-up clamp peak, fast corner | at most 100 uA | 8.17 uA | not modelled | ff_hot, 85 C | powerup | met |
-| power-up clamp peak, every corner | at most 100 uA | 8.17 uA | not modelled | ff_hot | powerup | met |
-| mean pad current in the 3.1 GHz swing | at most 10 uA | 8.07 uA | 7.92 uA | ff_hot | swing, model | met |
-| standby current, typical | at most 1 uA | 0.108 uA | 0.108 uA | tt | standby, model | met |
-| standby current, fast | at most 50 uA | 6.51 uA | 6.51 uA | ff_hot | standby, model | met |
-| model against the extracted macro | at most 10% | | 0.40% | ss_hot | model | met |
+<!-- results table: written by make results from the last sign-off report -->
+No sign-off report has been written into this table yet. Run `signoff run signoff/crowbar_pad.toml`, then `make results`.
+<!-- end of results table -->
 
-The stretch rows read 69.97 fF against 70 fF (met by 0.03 fF) and, at ss_hot, 30.2 V positive to VDD, 12.5 V negative to VSS and 14.3 V negative to VDD against 7 V (missed). The schematic gives 56.04 fF at ss_hot, so the metal drawn for 1 A adds 14 fF at the pad.
+The schematic gives 56.04 fF at ss_hot, so the metal drawn for 1 A adds 14 fF at the pad.
 
 Note that the model's standby current agrees at the corners' own temperatures because -40, 27 and 85 C are its fitting temperatures. At 0 and 55 C, which it was not fitted to, it agrees with the block runs within 0.3% at every corner (`runs/model_leakage.csv`).
 
@@ -208,5 +196,6 @@ Inside the cells, each anode and cathode drain is lifted by its own stack of 2 c
 | `make clamp_release` | the clamp's release with VDD held, `runs/clamp_release.txt` |
 | `make kit_compare` | the comparison with the kit's diodes, after `make tlp` |
 | `make powerup_record` | the power-up waveform, `runs/powerup_ff_hot.csv` |
+| `make results` | the results table of this datasheet, from the report of the last `signoff run signoff/crowbar_pad.toml` |
 | `make plots` | every picture in this datasheet, from the records in `runs/` and the drawn core |
 | `make touchstone` | the one-port views in `build/views/` |
