@@ -3,29 +3,29 @@ crowbar-pad clamp release on a powered rail
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
 
-* plug the supply in with a 1 ns edge, 1 Ohm onto 20 pF, then hold it at the corner's VDD
+* supply with a 1 ns edge, 1 Ohm onto 20 pF, then held at VDD
 vsup src 0 pwl(0 0 1n {vdd})
 rsrc src vdd 1
 crail vdd 0 20p
 
-* feed the pad from the rail through the PA choke, 5 nH with 0.5 Ohm
+* PA choke from the rail, 5 nH with 0.5 Ohm
 lchoke vdd choke 5n
 rchoke choke pad 0.5
 
-* sense the macro's pin currents
+* pin current sensors
 vidd vdd vddpin dc 0
 vipad pad padpin dc 0
 vivss vsspin 0 dc 0
 xdut padpin vddpin vsspin crowbar_pad
 
-* hold the PA cascode off with its source on the rail
+* PA cascode held off, source on the rail
 xpa pad vdd 0 vdd pa_cascode
 
 .control
 save v(vdd) v(xdut.gate) i(vidd)
 tran 1n 6u 0 10n
 
-* preset the results, because a failed meas keeps the old value
+* preset the measures
 let gate_fire = 1e30
 let gate_end = 1e30
 let vdd_end = 1e30
@@ -36,24 +36,24 @@ meas tran gate_end find v(xdut.gate) at=6u
 meas tran vdd_end find v(vdd) at=6u
 meas tran idd_end avg i(vidd) from=5u to=6u
 
-* stop here unless every measure ran, so that a failed one leaves the figures missing
+* check every measure ran
 if ( abs(gate_fire) > 1e29 or abs(gate_end) > 1e29 or abs(vdd_end) > 1e29 or abs(idd_end) > 1e29 )
   echo "clamp_release: a measure failed"
   quit
 end
 
-* stop here unless the edge fired the clamp, since the release figures would then mean nothing
+* stop unless the edge fired the clamp
 let gate_half = vdd_end / 2
 if gate_fire <= gate_half
   echo "clamp_release: the edge did not fire the clamp, GATE peaked at $&gate_fire V"
   quit
 end
 
-* take the time at which GATE last falls through half the supply
+* GATE's last fall through half the supply
 let t_release = -1
 meas tran t_release when v(xdut.gate)=$&gate_half fall=last
 
-* print the figures
+* figures
 let release_idd_ua = idd_end * 1e6
 let release_us = t_release * 1e6
 echo "fire_gate_v = $&gate_fire"

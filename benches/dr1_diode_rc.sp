@@ -2,25 +2,25 @@ crowbar-pad DR1 diode_p on-resistance, capacitance and card resistance
 .include spice/crowbar_pad_core.spice
 .include spice/crowbar_pad.spice
 
-* macro with the pad at VDD, for the bias that Dp1 has in it
+* macro with the pad at VDD, for Dp1's bias
 vsup vdd 0 dc {vdd}
 vpad pad 0 dc {vdd}
 xdut pad vdd 0 crowbar_pad
 
-* lone diode_p, forward sweep behind 50 Ohm
+* lone diode_p swept forward behind 50 Ohm
 vsweep sweep 0 dc 0
 rsweep sweep fwd 50
 vifwd fwd anode dc 0
 xdf anode 0 diode_p
 
-* lone diode_p for its capacitance, on an AC source with the macro's bias
+* lone diode_p on an AC source at the macro's bias
 vcap cap vdd dc 0 ac 1
 xdc cap vdd diode_p
 
 .control
 save all @n.xdf.xm1.nsg13_hv_pmos[ids] @n.xdf.xm1.nsg13_hv_pmos[ijd] @n.xdf.xm1.nsg13_hv_pmos[ijs]
 
-* bias of Dp1 in the macro
+* Dp1's bias in the macro
 op
 let bias_mv = (v(pad) - v(xdut.w1)) * 1e3
 let bias = bias_mv / 1e3
@@ -32,21 +32,21 @@ ac lin 1 100e6 100e6
 let cap_ff = real(-imag(i(vcap)) / (2 * pi * frequency)) * 1e15
 echo "cap_ff = $&cap_ff"
 
-* carry the capacitance into the next plot as a variable
+* keep the capacitance for the next plot
 set cap_value = "$&cap_ff"
 
 * forward sweep
 dc vsweep 0 16 0.02
 let vd = v(anode)
 let id = i(vifwd)
-* The channel carries part of the forward current, because the anode is the
-* source of a PMOS whose gate sits on the cathode. ids is its drain-to-source
-* current. The model swaps its source and drain names when the anode is
-* higher, so the junction current is the sum of both junctions.
+* Sum both junction currents for the junction share. The model swaps its
+* source and drain names when the anode is the higher, and the channel
+* (ids) carries the rest, since the anode is the source of a PMOS whose gate
+* sits on the cathode.
 let ich = @n.xdf.xm1.nsg13_hv_pmos[ids]
 let ijn = @n.xdf.xm1.nsg13_hv_pmos[ijd] + @n.xdf.xm1.nsg13_hv_pmos[ijs]
 
-* least-squares line through 10 to 100 mA
+* least-squares line, 10 to 100 mA
 let inside = (id ge 0.01) and (id le 0.1)
 let n = mean(inside) * length(inside)
 let sx = mean(inside * id) * length(id)
@@ -56,7 +56,7 @@ let sxy = mean(inside * id * vd) * length(vd)
 let ron_ohm = (n * sxy - sx * sy) / (n * sxx - sx * sx)
 let v0 = (sy - ron_ohm * sx) / n
 
-* the same line on the junction's share of the current
+* the same line on the junction's share
 let jinside = (ijn ge 0.01) and (ijn le 0.1)
 let jn = mean(jinside) * length(jinside)
 let jsx = mean(jinside * ijn) * length(ijn)
@@ -66,10 +66,15 @@ let jsxy = mean(jinside * ijn * vd) * length(vd)
 let ron_junction_ohm = (jn * jsxy - jsx * jsy) / (jn * jsxx - jsx * jsx)
 
 * channel share at 100 mA
+let ich100 = 1e30
 meas dc ich100 find ich when id=0.1
+if ich100 > 1e29
+  echo "dr1_diode_rc: the channel measure failed"
+  quit
+end
 let channel_share_100ma = ich100 / 0.1
 
-* card network: RJUND and RWELL, scaled by the model's fingers and copies
+* card resistance, RJUND and RWELL over the fingers and copies
 let rjund = @n.xdf.xm1.nsg13_hv_pmos[lp_rjund]
 let rwell = @n.xdf.xm1.nsg13_hv_pmos[lp_rwell]
 let fingers = @n.xdf.xm1.nsg13_hv_pmos[mult] * @n.xdf.xm1.nsg13_hv_pmos[nf]
@@ -83,7 +88,7 @@ let junction_card_ratio = ron_junction_ohm / rcard_ohm
 * straight-line estimate of three diodes at 1 A
 let string_1a_v = 3 * (v0 + ron_ohm * 1)
 
-* report only a fit that had points
+* check the fit had points
 if n < 10 or jn < 10
   echo "Error: dr1: fewer than 10 sweep points between 10 and 100 mA"
 end

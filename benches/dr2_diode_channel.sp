@@ -1,10 +1,4 @@
 crowbar-pad DR2 diode_p channel and junction current in forward
-* The anode of a forward diode_p is the source of its PMOS, with the gate and
-* the well at the cathode. The channel share is the model's own
-* drain-to-source current and the junction share is the sum of its two
-* junction currents. The model swaps its source and drain names when the
-* anode is higher, so both junctions are summed. What the two leave of the
-* anode current is printed as a check.
 
 * lone diode_p behind 50 Ohm, cathode on the supply
 vsup vdd 0 dc {vdd}
@@ -20,11 +14,26 @@ let vstart = vmid + 0.25
 let vstop = vmid + 0.55
 dc vsweep $&vstart $&vstop 1m
 
+* Sum both junction currents for the junction share. The model swaps its
+* source and drain names when the anode is the higher. What the channel and
+* the junctions leave of the anode current is printed as a check.
 let vd = v(anode) - v(vdd)
 let total = i(vifwd)
 let channel = @n.xd.xm1.nsg13_hv_pmos[ids]
 let junction = @n.xd.xm1.nsg13_hv_pmos[ijd] + @n.xd.xm1.nsg13_hv_pmos[ijs]
 let rest = total - channel - junction
+
+* preset the measures
+let channel_044 = 1e30
+let junction_044 = 1e30
+let total_044 = 1e30
+let rest_044 = 1e30
+let total_030 = 1e30
+let channel_030 = 1e30
+let junction_030 = 1e30
+let total_050 = 1e30
+let channel_050 = 1e30
+let junction_050 = 1e30
 
 * swing peak and the ends of the curve
 meas dc channel_044 find channel when vd=0.44
@@ -37,6 +46,23 @@ meas dc junction_030 find junction when vd=0.3
 meas dc total_050 find total when vd=0.5
 meas dc channel_050 find channel when vd=0.5
 meas dc junction_050 find junction when vd=0.5
+
+* check every measure ran
+let measured = vector(10)
+let measured[0] = channel_044
+let measured[1] = junction_044
+let measured[2] = total_044
+let measured[3] = rest_044
+let measured[4] = total_030
+let measured[5] = channel_030
+let measured[6] = junction_030
+let measured[7] = total_050
+let measured[8] = channel_050
+let measured[9] = junction_050
+if vecmax(abs(measured)) > 1e29
+  echo "dr2_diode_channel: a measure failed"
+  quit
+end
 
 let channel_ua = channel_044 * 1e6
 let junction_ua = junction_044 * 1e6

@@ -19,17 +19,18 @@ rsig sig padx 50
 * idle PA
 xpa padx vdd 0 pa_idle
 
-* a kit MIM capacitor of about 90 fF in place of the macro, whose true mean current is zero
+* A kit MIM capacitor of about 90 fF stands in for the macro, so the true
+* mean current is zero.
 vipad padx pad dc 0
 xcap pad 0 cap_cmim w=7.7u l=7.7u m=1
 
-* integrate as the swing bench does
+* integration as in the swing bench
 .options method=trap
 
 .control
 save v(pad) i(vipad)
 
-* timing, kept in the const plot so that every later plot sees it
+* Keep the timing in the const plot, so that every later plot sees it.
 let sine = @vsig[sin]
 let freq = sine[2]
 let period = 1 / freq
@@ -40,19 +41,21 @@ let tlead = 100 * period
 let tstop = 202 * period
 let vmid = @vsup[dc]
 
-* set the amplitude from the small-signal gain to the pad
+* amplitude from the small-signal gain to the pad
 ac lin 1 $&freq $&freq
 let amp = vmid / abs(v(pad))
 alterparam amp = $&amp
 reset
 
-* Settle twice, setting the pad's peak to 2 VDD as the swing bench does.
+* settle twice, the pad's peak set to 2 VDD
 repeat 2
   tran $&step $&tsettle 0 $&step
+  * preset the measures
   let swing_max = 1e30
   let swing_mean = 1e30
   meas tran swing_max max v(pad) from=$&tlast to=$&tsettle
   meas tran swing_mean avg v(pad) from=$&tlast to=$&tsettle
+  * check every measure ran
   if ( swing_max > 1e29 or swing_mean > 1e29 )
     echo "dr7_swing_linear: a settling measure failed"
     quit
@@ -70,6 +73,8 @@ tran $&step $&tstop 0 $&step
 let t_start = 1e30
 meas tran t_start when i(vipad)=0 rise=1 td=$&tlead
 let t_end = t_start + 100 * period
+
+* preset the measures
 let pad_mean = 1e30
 let pad_max_v = 1e30
 let pad_min_v = 1e30
@@ -77,7 +82,7 @@ meas tran pad_mean avg i(vipad) from=$&t_start to=$&t_end
 meas tran pad_max_v max v(pad) from=$&t_start to=$&t_end
 meas tran pad_min_v min v(pad) from=$&t_start to=$&t_end
 
-* print only what was measured, so a failed measure leaves the figures missing
+* check every measure ran
 let measured = vector(4)
 let measured[0] = t_start
 let measured[1] = pad_mean

@@ -1,10 +1,7 @@
 crowbar-pad Dp1 capacitance in the leaf schematic and in the extracted core
-* Dp1 sits 0.3 V reversed, with the pad driven by an AC source and W1 held
-* by a DC source. The current in that source is Dp1's alone, with the pad
-* bus's coupling to W1 in the core. The other nodes of the core are held
-* near their normal bias.
 
-* core: pad at VDD - 0.3 V, W1 and W2 at VDD, the rails held
+* Dp1 0.3 V reversed in the core. W1's source carries Dp1's current and, in
+* the extracted core, the pad bus's coupling to W1.
 vpad pad 0 dc {vdd - 0.3} ac 1
 vw1 w1 0 dc {vdd}
 vw2 w2 0 dc {vdd}
@@ -12,7 +9,7 @@ vdd vdd 0 dc {vdd}
 vgate gate 0 dc 0
 xcore pad vdd 0 w1 w2 gate crowbar_pad_core
 
-* leaf: the same bias on a lone diode_p
+* the same bias on a lone diode_p
 vleafa leafa 0 dc {vdd - 0.3} ac 1
 vleafk leafk 0 dc {vdd}
 xleaf leafa leafk diode_p

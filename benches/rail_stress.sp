@@ -13,13 +13,13 @@ crowbar-pad rail stress, VDD pulsed against VSS through the 50 Ohm line
 .param amplitude={50 * current + 3}
 .csparam target_a={current}
 
-* line into VDD, 10 ns edges, 100 ns flat top, VSS on the line's return
+* line into VDD, 10 ns edges, 100 ns flat top, VSS on its return
 vline line 0 pulse(0 {amplitude} 0 10n 10n 100n 1)
 rline line vdd 50
 vidd vdd vddpin dc 0
 vivss vsspin 0 dc 0
 
-* the pad is left open
+* protection under test, pad open
 .if (kit_diodes == 1)
 xdut pad vddpin vsspin kit_pad
 .else
@@ -42,10 +42,12 @@ while passes < 4
     echo "rail_stress: the transient stopped at $&time_end s"
     quit
   end
+  * preset the measures
   let rail_avg = 1e30
   let current_avg = 1e30
   meas tran rail_avg avg v(vdd) from=90n to=110n
   meas tran current_avg avg i(vidd) from=90n to=110n
+  * check every measure ran
   if ( abs(rail_avg) > 1e29 or abs(current_avg) > 1e29 )
     echo "rail_stress: a late-window measure failed"
     quit
@@ -64,19 +66,19 @@ if current_error >= error_max
   quit
 end
 
-* The flat top runs from 10 to 110 ns. The late window is its last 20 ns,
-* 80 to 100 ns after the flat top starts.
+* preset the measures
 let rail_max = 1e30
 let ratio_min = 1e30
 let gate_ratio = v(xdut.gate) / (v(vdd) + 1e-9)
 meas tran rail_max max v(vdd)
 meas tran ratio_min min gate_ratio from=10n to=110n
+* check every measure ran
 if ( abs(rail_max) > 1e29 or abs(ratio_min) > 1e29 )
   echo "rail_stress: a peak measure failed"
   quit
 end
 
-* print the figures
+* figures
 let pulse = @vline[pulse]
 let line_v = pulse[1]
 let rail_v = rail_avg

@@ -21,15 +21,17 @@ xdut pad vdd 0 crowbar_pad
 .control
 tran 10n 5u
 
-* average the macro's pin currents over the last microsecond
+* preset the measures
 let idd = 1e30
 let ipad = 1e30
 let pa_idle = 1e30
+
+* average the pin currents over the last microsecond
 meas tran idd avg i(vidd) from=4u to=5u
 meas tran ipad avg i(vipad) from=4u to=5u
 meas tran pa_idle avg i(lchoke) from=4u to=5u
 
-* print only what was measured, so a failed measure leaves the figure missing
+* check every measure ran
 if ( abs(idd) < 1e29 and abs(ipad) < 1e29 and abs(pa_idle) < 1e29 )
   let idd_ua = (idd + ipad) * 1e6
   let pa_idle_ua = (pa_idle - ipad) * 1e6

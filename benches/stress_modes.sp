@@ -3,8 +3,8 @@ crowbar-pad stress in the other pin combinations
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
 
-* Each mode has its own copy of the macro and the PA, so one transient runs
-* the three modes side by side.
+* Give each mode its own copy of the macro and the PA, so that one transient
+* runs the three modes side by side.
 
 * stress positive to VDD, VSS floating on 20 pF
 vline_pd line_pd 0 pulse(0 57 0 10n 10n 100n 1)
@@ -40,7 +40,7 @@ xpa_nd pad_nd 0 vss_nd vss_nd pa_cascode
 save v(pad_pd) v(pad_ns) v(pad_nd) v(vss_pd) v(vdd_ns) v(vss_nd) i(vipad_pd) i(vipad_ns) i(vipad_nd)
 tran 20p 200n
 
-* preset the results, because a failed meas keeps the old value
+* preset the measures
 let pd_max = 1e30
 let ns_min = 1e30
 let nd_min = 1e30
@@ -48,7 +48,7 @@ let ipd_max = 1e30
 let ins_min = 1e30
 let ind_min = 1e30
 
-* find the pad peaks
+* pad peaks
 meas tran pd_max max v(pad_pd)
 meas tran ns_min min v(pad_ns)
 meas tran nd_min min v(pad_nd)
@@ -56,7 +56,7 @@ meas tran ipd_max max i(vipad_pd)
 meas tran ins_min min i(vipad_ns)
 meas tran ind_min min i(vipad_nd)
 
-* stop here unless every measure ran, so that a failed one leaves the figures missing
+* check every measure ran
 let measured = vector(6)
 let measured[0] = pd_max
 let measured[1] = ns_min
@@ -69,7 +69,7 @@ if vecmax(abs(measured)) > 1e29
   quit
 end
 
-* print the figures as magnitudes
+* figures as magnitudes
 let pd_peak_v = pd_max
 let ns_peak_v = -ns_min
 let nd_peak_v = -nd_min

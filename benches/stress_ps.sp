@@ -3,18 +3,18 @@ crowbar-pad positive-to-VSS stress
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
 
-* drive the pad from a 50 Ohm line, 57 V open circuit, 10 ns edges, 100 ns flat top
+* 50 Ohm line, 57 V open circuit, 10 ns edges, 100 ns flat top
 vline line 0 pulse(0 57 0 10n 10n 100n 1)
 rline line pad 50
 
-* sense the macro's pin currents, VDD unpowered on 20 pF
+* pin current sensors, VDD unpowered on 20 pF
 vipad pad padpin dc 0
 vidd vddpin vdd dc 0
 vivss vsspin 0 dc 0
 xdut padpin vddpin vsspin crowbar_pad
 crail vdd 0 20p
 
-* load the pad with the PA cascode, biased from the floating rail, source on VSS
+* PA cascode on the pad, biased from the floating rail, source on VSS
 vipa pad padrain dc 0
 xpa padrain vdd 0 0 pa_cascode
 
@@ -23,14 +23,14 @@ xpa padrain vdd 0 0 pa_cascode
 * current collapsed at the pulse's fall.
 .option gmin=1e-10
 
-* read the temperature for the thermal voltage
+* temperature for the thermal voltage
 btemp celsius 0 v=temper
 
 .control
 save v(pad) v(vdd) v(xdut.gate) v(xdut.w1) i(vipad) i(vidd) i(vivss) i(vipa) v(celsius)
 tran 20p 150n
 
-* preset the results, because a failed meas keeps the old value
+* preset the measures
 let pad_max = 1e30
 let ipad_max = 1e30
 let vdd_max = 1e30
@@ -40,19 +40,20 @@ let iclamp_max = 1e30
 let well_max = 1e30
 let celsius_now = 1e30
 
-* find the peaks
+* peaks
 meas tran pad_max max v(pad)
 meas tran ipad_max max i(vipad)
 meas tran vdd_max max v(vdd)
 meas tran ipa_max max i(vipa)
 meas tran well_max max v(xdut.w1)
 
-* The VSS pin carries the clamp's current plus that of Dn, the n-well
-* junctions and the trigger, so its peak bounds the clamp current from above.
+* Take the clamp current from the VSS pin. The pin also carries Dn, the
+* n-well junctions and the trigger, so its peak bounds the clamp current from
+* above.
 meas tran iclamp_max max i(vivss)
 meas tran celsius_now find v(celsius) at=0
 
-* stop here unless every measure ran, so that a failed one leaves the figures missing
+* check every measure ran
 let measured = vector(7)
 let measured[0] = pad_max
 let measured[1] = ipad_max
@@ -66,7 +67,7 @@ if vecmax(abs(measured)) > 1e29
   quit
 end
 
-* take the hold window from the end of the rise (10 ns) to the end of the flat top (110 ns)
+* gate hold from the end of the rise (10 ns) to the end of the flat top (110 ns)
 let gate_ratio = v(xdut.gate) / (v(vdd) + 1e-9)
 meas tran ratio_min min gate_ratio from=10n to=110n
 if abs(ratio_min) > 1e29
@@ -74,36 +75,44 @@ if abs(ratio_min) > 1e29
   quit
 end
 
-* time from VDD passing 1 V until GATE stays within 0.3 V of VDD
+* lag from VDD passing 1 V until GATE stays within 0.3 V of it
 let gate_gap = v(vdd) - v(xdut.gate)
 let lag_state = 0
 if vdd_max >= 1
-  let t_vdd_1v = -1
-  let gap_max = -1
-  let gap_end = -1
+  let t_vdd_1v = 1e30
+  let gap_max = 1e30
+  let gap_end = 1e30
+  let t_gate_near = 1e30
   meas tran t_vdd_1v when v(vdd)=1 rise=1
   meas tran gap_max max gate_gap from=$&t_vdd_1v to=110n
   meas tran gap_end find gate_gap at=110n
-  if gap_max <= 0.3
-    let gate_lag_ns = 0
-    let lag_state = 1
+  if ( t_vdd_1v > 1e29 or gap_max > 1e29 or gap_end > 1e29 )
+    let lag_state = 3
   else
-    if gap_end <= 0.3
-      let t_gate_near = -1
-      meas tran t_gate_near when gate_gap=0.3 fall=last from=$&t_vdd_1v to=110n
-      let gate_lag_ns = (t_gate_near - t_vdd_1v) * 1e9
+    if gap_max <= 0.3
+      let gate_lag_ns = 0
       let lag_state = 1
     else
-      let lag_state = 2
+      if gap_end <= 0.3
+        meas tran t_gate_near when gate_gap=0.3 fall=last from=$&t_vdd_1v to=110n
+        if t_gate_near > 1e29
+          let lag_state = 3
+        else
+          let gate_lag_ns = (t_gate_near - t_vdd_1v) * 1e9
+          let lag_state = 1
+        end
+      else
+        let lag_state = 2
+      end
     end
   end
 end
 
-* Take the whole peak pad current as junction current of Dp1. This is an upper
-* bound, since part of it flows in the PMOS channel of the string diode and in Dn.
-* Above imax per finger the PSP junction is linear, V - VMAX = phit (I/(N imax) - 1).
-* imax is the sg13_hv_pmos card's value and N the fingers of one string diode
-* (2 in 40 copies), since the extracted core has one device a finger.
+* Estimate the drop that the PSP junction adds above imax a finger, where it
+* turns linear, V - VMAX = phit (I/(N imax) - 1). The whole peak pad current
+* is taken as Dp1's junction current, an upper bound, since part of it flows
+* in the channel and in Dn. imax is the sg13_hv_pmos card's value for one
+* finger, and N the fingers of one string diode (2 in 40 copies).
 let fingers = 80
 let imax = 2.4527e-3
 let phit = 1.380649e-23 * (celsius_now + 273.15) / 1.602177e-19
@@ -113,7 +122,7 @@ if overdrive > 1
   let imax_drop_v = phit * (overdrive - 1)
 end
 
-* print the figures
+* figures
 let pa_peak_ma = ipa_max * 1e3
 echo "pad_peak_v = $&pad_max"
 echo "pad_peak_a = $&ipad_max"
@@ -127,6 +136,9 @@ if lag_state = 0
 end
 if lag_state = 2
   echo "gate_lag_ns not measured: GATE is more than 0.3 V below VDD at 110 ns"
+end
+if lag_state = 3
+  echo "gate_lag_ns not measured: a lag measure failed"
 end
 echo "pa_peak_ma = $&pa_peak_ma"
 echo "vss_pin_peak_a = $&iclamp_max"

@@ -1,10 +1,9 @@
 crowbar-pad stress bound of a three-diode string inside the pad capacitance limit
-* Each case is a string of three gate-off sg13_hv_pmos diodes of one length,
-* Dp2 and Dp3 k times as wide as Dp1, with Dn and the n-well junctions as in
-* the macro. The string is first run at 40 copies of Dp1, then scaled so that
-* the pad reads exactly the 90 fF limit, and driven with 1 A while VDD is
-* held at 0 V. The held rail is an ideal clamp and nothing on the pad shares
-* the current, so no drawn string of the kind can do better.
+
+* Each case is a three-diode string of one length, Dp2 and Dp3 k times as
+* wide as Dp1, scaled to exactly 90 fF and driven with 1 A onto VDD held at
+* 0 V. The held rail is an ideal clamp and nothing else on the pad shares the
+* current, so no drawn string of the kind can do better.
 
 .param lp=2.4 copies=40 k=1
 

@@ -3,7 +3,7 @@ crowbar-pad swing leakage
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
 
-* protection 0 is the macro, 1 the kit's pad diodes with the rail clamp
+* protection 0 is the macro, 1 the kit's pad diodes with the rail clamp.
 * The control section sets the generator amplitude and the well presets.
 .param freq=3.1g amp={vdd} well1={vdd+0.23} well2={vdd+0.17} protection=0
 
@@ -51,7 +51,7 @@ if kit_diodes = 0
   save v(xdut.w1) v(xdut.w2)
 end
 
-* timing, kept in the const plot so that every later plot sees it
+* Keep the timing in the const plot, so that every later plot sees it.
 let sine = @vsig[sin]
 let freq = sine[2]
 let period = 1 / freq
@@ -62,7 +62,7 @@ let tlead = 100 * period
 let tstop = 202 * period
 let vmid = @vsup[dc]
 
-* set the amplitude from the small-signal gain to the pad
+* amplitude from the small-signal gain to the pad
 ac lin 1 $&freq $&freq
 let amp = vmid / abs(v(pad))
 alterparam amp = $&amp
@@ -73,6 +73,7 @@ reset
 * last rise.
 repeat 2
   tran $&step $&tsettle 0 $&step
+  * preset the measures
   let swing_max = 1e30
   let swing_mean = 1e30
   meas tran swing_max max v(pad) from=$&tlast to=$&tsettle
@@ -109,7 +110,7 @@ let t_start = 1e30
 meas tran t_start when i(vipad)=0 rise=1 td=$&tlead
 let t_end = t_start + 100 * period
 
-* measure presets
+* preset the measures
 let pad_mean = 1e30
 let pad_max_v = 1e30
 let pad_min_v = 1e30
@@ -135,7 +136,7 @@ else
   let w2_stop = 0
 end
 
-* measure guard
+* check every measure ran
 let measured = vector(8)
 let measured[0] = t_start
 let measured[1] = pad_mean

@@ -51,22 +51,23 @@ xpa padrain vdd vss vss pa_cascode
 save v(pad) v(vdd) v(vss) i(vipad) i(vidut)
 tran 20p 110n
 
-* stop here unless the transient reached its end, since a measure of an
-* aborted run reads zero without failing
+* Stop unless the transient reached its end, because a measure of an
+* aborted run reads zero without failing.
 let time_end = time[length(time) - 1]
 if time_end < 109.9e-9
   echo "tlp: the transient stopped at $&time_end s"
   quit
 end
 
-* The flat top runs from 10 to 110 ns, where the run ends. The late window
-* is its last 20 ns, 80 to 100 ns after the flat top starts.
+* preset the measures
 let pad_avg = 1e30
 let line_avg = 1e30
 let dut_avg = 1e30
 let rail_avg = 1e30
 let pad_max = 1e30
 let pad_min = 1e30
+
+* late window, the flat top's last 20 ns
 let rail = v(vdd) - v(vss)
 meas tran pad_avg avg v(pad) from=90n to=110n
 meas tran line_avg avg i(vipad) from=90n to=110n
@@ -75,7 +76,7 @@ meas tran rail_avg avg rail from=90n to=110n
 meas tran pad_max max v(pad)
 meas tran pad_min min v(pad)
 
-* stop here unless every measure ran, so that a failed one leaves the figures missing
+* check every measure ran
 let measured = vector(6)
 let measured[0] = pad_avg
 let measured[1] = line_avg
@@ -89,8 +90,7 @@ if vecmax(abs(measured)) > 1e29
 end
 
 * Print magnitudes, so that the negative modes read like the positive ones.
-* pad_a is the line's current into the pad node, the protection's share
-* and the PA's together.
+* pad_a is the line's current into the pad, the protection's and the PA's.
 let pulse = @vline[pulse]
 let line_v = abs(pulse[1])
 let pad_v = abs(pad_avg)
