@@ -1,53 +1,4 @@
-# GDS check of current capacity on the ESD stress paths
-"""GDS check of current capacity on the ESD stress paths.
-
-    python3 -m crowbar_pad.current_check GDS --paths TABLE [--markdown FILE]
-
-Exit 0 when every path meets the rule of crowbar_pad.current_rule, 1 when one
-does not, 2 when the GDS or the table can't be read or a layer or label that
-a path needs is missing.
-
-Definitions. The cell is the table's `cell`, else the GDS's top cell; it is
-flattened and each metal level merged into polygons. Two polygons of adjacent
-levels are joined where via cuts (centre inside both) connect them; the cuts
-between one pair of polygons are a via group. An end of a path is a text
-label of that name in the cell itself (datatype 25 of any metal layer; labels
-in subcells are ignored), a {label, layer} pair, a point {layer, x, y} in um,
-or a list of these; the polygons under it are the end, taken together as one
-collector, so the cuts from one polygon to any of them are one group. The
-route is every polygon and via group on some simple path between the two
-ends: the biconnected block that holds an edge added between them. Parallel
-branches are each judged at the whole current (conservative).
-
-Width of a route polygon, other than an end: its via groups on the route are
-entries (still joined to the `from` end with the polygon taken out) and exits
-(joined to the `to` end). If an entry's and an exit's cut outlines (bounding
-boxes) overlap in plan, the polygon is a vertical transfer of a via stack and
-is reported as stacked. Otherwise its width is the bottleneck width: the
-largest w for which the polygon opened by a w square (shrunk by w/2, grown by
-w/2) still has one piece that overlaps an entry and an exit group. A stub or
-finger hanging off a strap does not narrow it; a neck does. Two groups that
-face each other across metal, such as offset via rows, give at least the
-length of their shared front. An end polygon is
-judged the same way between its label points and the via groups that leave
-it, so a label placed over its via array reads as stacked (the device's
-collector), and a route drawn on the label's own metal is measured.
-
-Per path: at each metal level the narrowest width (or stacked, or end) against
-current * um/A, at each via level the smallest group against current / mA a
-cut. A path fails on any level under its rule, or when its ends have no route.
-When both ends lie on one polygon, that polygon is the route and its width is
-judged between the label points (the opening must keep both points in one
-piece).
-
-Figures (when the table's [figures] asks): (a) for each NWell that holds p+
-devices (with a list of labels, each NWell that holds one), the largest distance from any point of an anode (p+ diffusion:
-Activ in pSD in the NWell, less GatPoly) to the nearest n-tap in that well;
-(b) the spacing from the n+ diffusion on the net of an end (Activ outside pSD
-and NWell, less GatPoly, reached through Cont) to the nearest NWell. n+ is
-Activ outside pSD, because the kit and Magic's IHP GDS draw nSD only on
-resistors. A figure is judged only when the table gives its limit.
-"""
+"""GDS check of current capacity on the ESD stress paths."""
 
 import argparse
 import math
@@ -137,6 +88,9 @@ class Drawing:
     def um(self, value):
         return value * self.dbu
 
+    # An end is a label in the top cell (labels in subcells are ignored), a
+    # {label, layer} pair, a point {layer, x, y} in um, or a list of these,
+    # taken together as one collector.
     def end(self, spec, what):
         """Metal polygons {(metal, index): [points]} under an end spec, and its text."""
         items = spec if isinstance(spec, list) else [spec]
@@ -178,6 +132,9 @@ class Drawing:
         return found, "+".join(dict.fromkeys(names))
 
 
+# The route is every polygon and via group on some simple path between the
+# two ends, which is the biconnected block that holds an edge added between
+# them. Each parallel branch is judged at the whole current.
 def route(drawing, start, finish):
     """Graph of the route between two ends, with its via groups; None if there is none."""
     def node(poly):
@@ -223,6 +180,11 @@ def opened_joins(poly, d, pairs):
     return False
 
 
+# A polygon whose entry and exit cut outlines overlap in plan is a vertical
+# transfer in a via stack. Otherwise its width is the largest w for which the
+# polygon opened by a w square still joins an entry to an exit, so a stub
+# does not narrow it and a neck does. Via rows that face each other across
+# metal pass their current along the whole front they share.
 def crossing_width(poly, entries, exits, groups, stacks=True):
     """('stacked', None) or ('width', dbu) for a route polygon between its groups."""
     pairs = [(a, b) for a in entries for b in exits if a != b]
@@ -382,6 +344,8 @@ def figures(drawing, spec):
     """The table's requested figures: list of (text, ok or None)."""
     r = drawing.region
     out = []
+    # Take n+ as Activ outside pSD, because the kit and Magic's IHP GDS draw
+    # nSD only on resistors.
     pplus = (r["Activ"] & r["pSD"]) - r["GatPoly"]
     nplus = r["Activ"] - r["pSD"] - r["GatPoly"]
     if spec.get("anode_to_tap"):

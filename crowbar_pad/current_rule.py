@@ -1,34 +1,4 @@
 # Current rule of the stress paths
-"""Current rule for the stress paths of the crowbar-pad core.
-
-Metal. A line carrying a rectangular pulse of current I for t = 100 ns heats
-adiabatically (no heat leaves it in that time). Its resistivity rises with
-temperature, rho = rho0 (1 + alpha dT), with rho0 = Rs th. The heat balance
-of a unit volume at constant current density J = I / (w th) is
-
-    Cv d(dT)/dt = rho0 (1 + alpha dT) J^2,
-
-which integrates over the pulse to ln(1 + alpha dT) = alpha rho0 J^2 t / Cv.
-The width needed per ampere, for an allowed rise dT, is therefore
-
-    w / I = sqrt(alpha Rs t / (Cv ln(1 + alpha dT) th)).
-
-Method: S. H. Voldman, "ESD: Physics and Devices" (Wiley, 2004), the chapter
-on ESD in interconnects, adiabatic heating of a metal line. Inputs: t = 100 ns,
-dT = 100 K, Cv of aluminium = 2700 kg/m3 * 900 J/(kg K). The sheet resistance
-is the maximum, the thickness the target and TC1 the typical value of the
-kit's "SG13G2 Process Specification", Rev. 1.2, sections 2.13 (resistances,
-temperature coefficients) and 2.16 (layer thickness values).
-
-Vias. No cut, at any via level, may carry more current than a Via1 cut of the
-kit's analog IO pad cell (sg13g2_IOPadAnalog) carries on its pad-diode
-landings at the same current: 1 A over the 48 Via1 cuts that land each pad
-diode, measured by crowbar_pad.current_check with layout/kit_io_paths.toml and
-recorded in runs/kit_io_current.txt (tests/test_current_check.py checks that
-this module and that record agree).
-
-`python3 -m crowbar_pad.current_rule` prints the figures.
-"""
 
 import math
 
@@ -61,16 +31,20 @@ VIAS = {
 LEVELS = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
           "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
-# Kit reference, typed from runs/kit_io_current.txt (made by
-# make kit_io_current):
-# the smallest Via1 group at the pad-diode landings of sg13g2_IOPadAnalog
-# has 48 cuts at 1 A.
+# Via limit typed from runs/kit_io_current.txt (make kit_io_current). No cut
+# may carry more than a Via1 cut at the pad-diode landings of
+# sg13g2_IOPadAnalog, whose smallest group there has 48 cuts at 1 A.
 KIT_RECORD = "runs/kit_io_current.txt"
 KIT_CURRENT_A = 1.0
 KIT_VIA1_CUTS = 48
 MA_PER_CUT = 1000.0 * KIT_CURRENT_A / KIT_VIA1_CUTS
 
 
+# Over 100 ns the line heats adiabatically and its resistivity rises as
+# rho0 (1 + alpha dT), so ln(1 + alpha dT) = alpha rho0 J^2 t / Cv and
+# w / I = sqrt(alpha Rs t / (Cv ln(1 + alpha dT) th)). This is the method of
+# S. H. Voldman, "ESD: Physics and Devices" (Wiley, 2004), chapter on ESD in
+# interconnects.
 def width_per_ampere(rs_ohm, thickness_m, tc1, pulse_s=PULSE_S, rise_k=RISE_K, cv=CV_J_PER_M3K):
     """Width in um that carries 1 A for the pulse with the allowed rise."""
     metre = math.sqrt(tc1 * rs_ohm * pulse_s / (cv * math.log(1.0 + tc1 * rise_k) * thickness_m))

@@ -1,4 +1,5 @@
-"""Merge the parallel fingers of an extracted netlist."""
+# Finger merge of an extracted netlist
+
 import re
 import sys
 

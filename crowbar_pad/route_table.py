@@ -1,4 +1,4 @@
-# Route table of the documents
+# Route table of the datasheet
 
 import argparse
 import re

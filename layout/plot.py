@@ -1,4 +1,5 @@
-"""Layout picture for the documents."""
+# Layout picture for the documents
+
 import os
 import sys
 
