@@ -13,24 +13,25 @@ lchoke vddx choke 5n
 rchoke choke padx 2
 vipad padx pad dc 0
 
-* idle PA: the common-source device below the cascode is held off
-xpa padx vddx 0 src pa_cascode
-xmcs src 0 0 0 sg13_hv_nmos w=100u l=0.45u ng=10 m=1
+* idle PA
+xpa padx vddx 0 pa_idle
 
 xdut pad vdd 0 crowbar_pad
 
 .control
 tran 10n 5u
 
-* average the macro's pin currents over the last microsecond
+* preset the measures
 let idd = 1e30
 let ipad = 1e30
 let pa_idle = 1e30
+
+* average the pin currents over the last microsecond
 meas tran idd avg i(vidd) from=4u to=5u
 meas tran ipad avg i(vipad) from=4u to=5u
 meas tran pa_idle avg i(lchoke) from=4u to=5u
 
-* print only what was measured, so a failed measure leaves the figure missing
+* check every measure ran
 if ( abs(idd) < 1e29 and abs(ipad) < 1e29 and abs(pa_idle) < 1e29 )
   let idd_ua = (idd + ipad) * 1e6
   let pa_idle_ua = (pa_idle - ipad) * 1e6
