@@ -13,7 +13,3 @@ xmcas PAD PAG SRC VSS sg13_hv_nmos w=100u l=0.45u ng=10 m=1
 xcascode PAD VDD VSS SRC pa_cascode
 xmcs SRC VSS VSS VSS sg13_hv_nmos w=100u l=0.45u ng=10 m=1
 .ends pa_idle
-
-* Include the kit reference from here. The model benches copy the rf and
-* swing decks into their own folders and resolve only this file's path.
-.include kit_pad.inc

@@ -1,7 +1,7 @@
 crowbar-pad pad capacitance, one-port S-parameters at PAD
 .include spice/crowbar_pad_core.spice
 .include spice/crowbar_pad.spice
-.include benches/pa_cascode.inc
+.include benches/kit_pad.inc
 
 * protection 0 is the macro, 1 the kit's pad diodes with the rail clamp
 .param protection=0

@@ -2,6 +2,7 @@ crowbar-pad swing leakage
 .include spice/crowbar_pad_core.spice
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
+.include benches/kit_pad.inc
 
 * protection 0 is the macro, 1 the kit's pad diodes with the rail clamp.
 * The control section sets the generator amplitude and the well presets.

@@ -2,6 +2,7 @@ crowbar-pad TLP-style stress, one mode and one line amplitude
 .include spice/crowbar_pad_core.spice
 .include spice/crowbar_pad.spice
 .include benches/pa_cascode.inc
+.include benches/kit_pad.inc
 
 * mode 1 positive to VSS, 2 positive to VDD, 3 negative to VSS, 4 negative to VDD
 * protection 0 is the macro, 1 the kit's pad diodes with the rail clamp

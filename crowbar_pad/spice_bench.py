@@ -15,6 +15,7 @@ from crowbar_pad.merge_fingers import number
 TEMPLATES = Path("benches/model")
 WRAPPER = Path("spice/crowbar_pad.spice")
 PA_CASCODE = Path("benches/pa_cascode.inc")
+KIT_PAD = Path("benches/kit_pad.inc")
 KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 # the model's temperature range, in C
@@ -94,14 +95,15 @@ def fill(template, values):
 
 def bench_deck(deck, header, netlist, wrapper):
     """A bench's own deck, with its includes pointed at this corner's header
-    and netlist, and at the wrapper and the PA by path."""
+    and netlist, and at the wrapper, the PA and the kit reference by path."""
     text = Path(deck).read_text()
     replacements = ((r"spice/crowbar_pad_core\.spice", f".include {header}\n.include {netlist}"),
                     (r"spice/crowbar_pad\.spice", f".include {wrapper}"),
-                    (r"benches/pa_cascode\.inc", f".include {PA_CASCODE.resolve()}"))
+                    (r"benches/pa_cascode\.inc", f".include {PA_CASCODE.resolve()}"),
+                    (r"benches/kit_pad\.inc", f".include {KIT_PAD.resolve()}"))
     for name, line in replacements:
         text, count = re.subn(rf"(?im)^\.include\s+{name}\s*$", line.replace("\\", "\\\\"), text)
-        if count > 1 or (count == 0 and "pa_cascode" not in name):
+        if count > 1 or (count == 0 and "benches" not in name):
             raise BenchError(f"{deck}: includes {name.replace(chr(92), '')} {count} times, once is expected")
     return text
 

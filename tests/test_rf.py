@@ -38,7 +38,7 @@ def fixture_with(tmp_path, element):
     deck = RF_DECK.read_text()
     deck = re.sub(r"(?im)^\.include\s+spice/crowbar_pad_core\.spice\s*$", "", deck)
     deck = re.sub(r"(?im)^\.include\s+spice/crowbar_pad\.spice\s*$", ".param vdd=1.2", deck)
-    deck = re.sub(r"(?im)^\.include\s+benches/pa_cascode\.inc\s*$", "", deck)
+    deck = re.sub(r"(?im)^\.include\s+benches/kit_pad\.inc\s*$", "", deck)
     deck, count = re.subn(r"(?ims)^\.if\s*\(kit_diodes == 1\)\s*$.*?^\.endif\s*$", element, deck)
     assert count == 1, "the rf deck no longer has exactly one block that chooses the protection"
     (tmp_path / "rf.sp").write_text(deck)
