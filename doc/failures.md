@@ -111,3 +111,15 @@ With Dn's width typed as 9 um in its schematic, the redrawn Dn grew from 8.34 to
 
 ### Time step at the stress pulse's fall
 In the first CI run on the redrawn core, mismatch sample 3 of `stress_ps` at tt stopped with "Timestep too small" at the pad at 110.006 ns, as the PA cascode's avalanche current collapsed at the pulse's fall, so `clamp_hold_mismatch` had no value. A maximum step of 10 ps, looser abstol and vntol, or a gmin of 0.1 nS each let it finish, and the bench now sets gmin to 0.1 nS, which adds nothing measurable at stress currents. The nominal figures at tt are unchanged (24.97 V, gate hold 0.99997), and all 8 samples run.
+
+### Re(Y11) of the model 17 to 20% above the macro's
+The model's real part of the pad admittance read 17.3 to 20.2% above the extracted macro's over the band (`signoff sim signoff/crowbar_pad.toml model --corner C`, extracted core), and nothing judged it. Each string diode's fixed part was taken at 3 V reverse and its series resistance from the median of a split of the low-frequency and band-centre admittance, which reads the fixed part from a second-order drop in capacitance. Too much capacitance therefore sat behind too large a resistance (65 to 79 Ohm for Dp1, 435 to 593 Ohm for Dn). The junction decks now write each device's own junction capacitance from its operating point, and the loss over that capacitance squared gives one constant resistance at every bias (49.8 Ohm a string diode and 199 Ohm for Dn, the card's junction and well resistors). What moves with bias is Dn's gate overlap, which the fixed part now follows with a slope. The Re(Y11) error is now 0.65 to 1.02% over the four corners, judged by the row `model_real`.
+
+### Model against the bias sweep at ff_hot
+At ff_hot the model read 318.9 against 303.3 fF at a pad bias of 2.64 V, 5.15% off, which fails the project's `model_bias` row of 5%. The junction's forward capacitance was a straight line extended from a fit at reverse bias alone, and one 4 Ohm resistance stood for a forward charge of which part rolls off inside the band. The depletion law now bends smoothly to twice C0 in forward bias, as the kit's junction model does, and is fitted to the forward junction capacitance too, and the forward part carries a second branch behind its own resistance for the slow share of the charge (0.22 to 0.33 of it behind 41 to 105 Ohm). The row reads 0.26 to 1.29% over the four corners.
+
+### String channel fitted twice, 18% off
+The string diode's channel was fitted twice with different parameters, once from its AC conductance for the capacitance and once from DC sweeps for the leakage, and the DC law missed the block runs by up to 18%. The cause was the ln-squared interpolation of the inversion charge and a pinch-off voltage linear in temperature. The channel now uses the exact long-channel charge relation with a thermal term in the pinch-off voltage, fitted once to the current and its slope together from 0.02 to 0.6 V forward at -40, 27 and 85 C (`crowbar_pad/channel_fit.py`). It holds the current within 1.1 to 1.3% and the slope within 2.5 to 3.0% at every corner, and the capacitance part takes its conductance from the same law.
+
+### Kit reference in the rf and swing decks
+With the kit's pad diodes chosen by a `protection` parameter inside `rf.sp` and `swing.sp`, the model bench stopped with "unknown subckt trigger", because ngspice reads the subcircuits of both `.if` branches and the bench's netlist holds only the core. The kit reference file now includes the trigger and clamp leaf netlists. `signoff` then ran the two leaves from their schematics in those benches and printed the locked rf and swing rows as met on the schematic, although the macro ran extracted. The models configuration now gives the leaves their layout, so every cell in these benches runs extracted and the figures are unchanged (66.231 fF at tt).
