@@ -9,9 +9,9 @@ from scipy.optimize import brentq, least_squares
 
 from crowbar_pad.merge_fingers import number
 from crowbar_pad.model import (BOLTZMANN_EV, JUNCTION_XTI, LAG_FROM_V, LAG_GAP_V, REFERENCE_C, TRIGGER_NODES, Clamp,
-                               Inverter, LeakageTerm, RailRamp, StringDiode, Transistor, Trigger, block_current,
-                               cold_start, detector_tau, gate_hold, gate_lag, gate_release, kelvin, standby_current,
-                               swing_current, thermal_voltage)
+                               Inverter, LeakageTerm, RailRamp, StringBranch, StringDiode, StringReverse, Transistor,
+                               Trigger, WellJunction, block_current, cold_start, detector_tau, gate_hold, gate_lag,
+                               gate_release, kelvin, standby_current, swing_current, thermal_voltage)
 from crowbar_pad.spice_bench import (TEMPLATES, WRAPPER, BenchError, bench_deck, bench_main, corner_temperature,
                                      environment, fill, find_devices, inverter_lines, only, progress, read_core,
                                      read_figure, read_numbers, read_table, read_well_diodes, read_wrapper, rename,
@@ -33,6 +33,22 @@ FORWARD_SWEEP_V = (0.0, 0.7, 0.005)
 CHANNEL_FIT_FROM_V = 0.05
 CHANNEL_FIT_ABOVE_PEAK_V = 0.08
 JUNCTION_FIT_V = (0.35, 0.6)
+
+# Reverse sweep of one string diode and one n-well junction in V, from a
+# little forward to VDD reverse, at the fitting temperatures and two between
+# them that check the laws. With the pad from 0 to 2 VDD no string diode
+# sees more than VDD in reverse, and above it band-to-band tunnelling, which
+# the law leaves out, grows steeply.
+REVERSE_FORWARD_V = 0.1
+REVERSE_STEP_V = 0.01
+CHECK_TEMPS_C = (0, 55)
+
+# biases closer to zero than this carry no current worth a relative error, in V
+ZERO_BIAS_V = 0.005
+
+# the string diode's probes that carry current in reverse, whichever of its
+# terminals the netlist calls the drain
+REVERSE_VARS = ("ids", "ijd", "ijs", "igidl", "igisl", "igd", "igs", "igb", "iavl")
 
 # clamp sweep, rail and gate together, and the range its law is fitted over
 RAIL_SWEEP_V = (2.5, 0.02)
@@ -184,6 +200,62 @@ def fit_clamp(rail_v, current_a):
     return Clamp(float(np.exp(fit.x[0])), float(fit.x[1]), float(fit.x[2])), residual
 
 
+def fit_string_reverse(temps_c, forward_v, part_a, channel_a):
+    """StringReverse through the reverse biases at the fitting temperatures,
+    each error taken relative to the diode's whole reverse current, so that
+    the cold sweep, where the part is a few per cent of the channel, does
+    not set its shape. Returns the law and its largest error in that
+    measure, in percent."""
+    temps_c, forward_v, part_a, channel_a = (np.asarray(value, dtype=float)
+                                             for value in (temps_c, forward_v, part_a, channel_a))
+    rows = forward_v < -ZERO_BIAS_V
+    if rows.sum() < 10 * len(np.unique(temps_c[rows])) or np.unique(temps_c[rows]).size < 3:
+        raise BenchError("the reverse sweep holds too few reverse biases at three temperatures to fit")
+    if not np.all(np.isfinite(part_a[rows])) or np.any(part_a[rows] <= 0):
+        raise BenchError("the string diode's reverse current beside its channel is not a positive number")
+    reverse_v, part_a, whole_a = -forward_v[rows], part_a[rows], part_a[rows] + np.abs(channel_a[rows])
+    temps_c = temps_c[rows]
+
+    def law(parameters):
+        log_scale, power, energy, log_phi, grading = parameters
+        return StringReverse(float(np.exp(log_scale)), float(power), float(energy), float(np.exp(log_phi)),
+                             float(grading))
+
+    def misfit(parameters):
+        return (law(parameters).reverse(reverse_v, temps_c) - part_a) / whole_a
+
+    fit = least_squares(misfit, [np.log(1e-15), 3.0, 0.7, np.log(0.01), 0.8], x_scale="jac",
+                        bounds=([-80, -10, -1.0, np.log(1e-4), 0.05], [0, 40, 3.0, np.log(5.0), 3.0]))
+    if not fit.success:
+        raise BenchError(f"the string diode's reverse fit failed ({fit.message})")
+    return law(fit.x), float(np.max(np.abs(fit.fun)) * 100)
+
+
+def fit_well_junction(temps_c, reverse_v, current_a):
+    """WellJunction in log through the n-well's reverse sweeps. Returns the
+    law and its largest error, in percent."""
+    temps_c, reverse_v, current_a = (np.asarray(value, dtype=float) for value in (temps_c, reverse_v, current_a))
+    rows = reverse_v > ZERO_BIAS_V
+    if rows.sum() < 10 or np.unique(temps_c[rows]).size < 3:
+        raise BenchError("the n-well sweep holds too few reverse biases at three temperatures to fit")
+    if not np.all(np.isfinite(current_a[rows])) or np.any(current_a[rows] <= 0):
+        raise BenchError("an n-well reverse current is not a positive number")
+    temps_c, reverse_v, current_a = temps_c[rows], reverse_v[rows], current_a[rows]
+
+    def law(parameters):
+        log_saturation, gap, log_conductance = parameters
+        return WellJunction(float(np.exp(log_saturation)), float(gap), float(np.exp(log_conductance)))
+
+    def misfit(parameters):
+        return np.log(law(parameters).current(reverse_v, temps_c)) - np.log(current_a)
+
+    fit = least_squares(misfit, [np.log(1e-13), 1.1, np.log(1e-12)], x_scale="jac",
+                        bounds=([-80, 0.1, -80], [0, 2.5, 0]))
+    if not fit.success:
+        raise BenchError(f"the n-well junction fit failed ({fit.message})")
+    return law(fit.x), float(np.max(np.abs(np.expm1(fit.fun))) * 100)
+
+
 # simulation outputs
 
 def read_standby(path, temps_c, probes):
@@ -202,6 +274,17 @@ def read_string(path, temps_c, points, probes):
         raise BenchError(f"{path}: the sweeps are not at {', '.join(f'{t:g}' for t in temps_c)} C")
     return columns[:, 0], columns[:, 1], columns[:, 2], {probe: columns[:, 3 + index]
                                                          for index, probe in enumerate(probes)}
+
+
+def read_reverse(path, temps_c, points, probes):
+    """Temperature, Dp1's forward bias, its anode current, the n-well's
+    reverse bias and current, and Dp1's probes of each sweep."""
+    table = read_table(path, 6 + len(probes), len(temps_c) * points)
+    columns = table[:, 1:]
+    if not np.allclose(columns[:, 0], np.repeat(temps_c, points), atol=1e-6):
+        raise BenchError(f"{path}: the sweeps are not at {', '.join(f'{t:g}' for t in temps_c)} C")
+    return columns[:, :5].T, {probe: columns[:, 5 + index] for index, probe in enumerate(probes)}
+
 
 # the leakage and turn-on parts at one corner
 
@@ -295,6 +378,54 @@ def fit_string(folder, common, devices, vdd):
     return diode
 
 
+def fit_reverse(folder, common, devices, diode, wrapper, vdd):
+    """The string diode's reverse part and one n-well junction from reverse
+    sweeps to VDD at the fitting temperatures, each checked at two more."""
+    dp1 = devices["dp1"]
+    probes = [dp1.probe("xcore", variable) for variable in REVERSE_VARS]
+    temps_c = sorted(FIT_TEMPS_C + CHECK_TEMPS_C)
+    reverse_to = round(vdd / REVERSE_STEP_V) * REVERSE_STEP_V
+    points = int(round((REVERSE_FORWARD_V + reverse_to) / REVERSE_STEP_V)) + 1
+    (folder / "leak_reverse.sp").write_text(fill(TEMPLATES / "leak_reverse.sp.in", {
+        **common, "PROBES": " ".join(probes), "TEMPS": " ".join(f"{t:g}" for t in temps_c),
+        "FORWARD_V": f"{REVERSE_FORWARD_V:g}", "REVERSE_TO": f"{reverse_to:g}", "STEP_V": f"{REVERSE_STEP_V:g}",
+        "WELL_MODEL": wrapper["well_model"], "WELL_AREA": f"{wrapper['well_area']:.10g}",
+        "WELL_PERIM": f"{wrapper['well_perimeter']:.10g}"}))
+    run_deck(folder, "leak_reverse.sp", ["leak_reverse.txt"])
+    (temps, forward, anode, well_v, well_a), values = read_reverse(folder / "leak_reverse.txt", temps_c, points,
+                                                                   probes)
+
+    # Device probes are read, because a source's current is only resolved
+    # to a few fA. They are checked against the anode where it resolves them.
+    channel = np.where(forward < 0, -1.0, 1.0) * np.abs(values[probes[0]])
+    rest = np.sum([np.abs(values[probe]) for probe in probes[1:]], axis=0)
+    measured = np.where(forward < 0, channel - rest, channel + rest)
+    if np.any(np.abs(measured - anode) > BALANCE_SHARE * np.abs(anode) + PROBE_FLOOR_A):
+        raise BenchError("the string diode's probes do not add up to its anode current")
+
+    # fit at the fitting temperatures, the junction of StringDiode taken out
+    fitting = np.isin(temps, FIT_TEMPS_C)
+    part = rest + diode.junction(forward, temps)
+    reverse, part_pct = fit_string_reverse(temps[fitting], forward[fitting], part[fitting], channel[fitting])
+    well, well_pct = fit_well_junction(temps[fitting], well_v[fitting], well_a[fitting])
+
+    # log the laws and how closely they hold the sweeps, at every temperature
+    branch = StringBranch(diode, reverse)
+    for celsius in temps_c:
+        rows = (temps == celsius) & (forward < -ZERO_BIAS_V)
+        string_pct = np.max(np.abs(branch.current(forward[rows], celsius) / measured[rows] - 1)) * 100
+        well_rows = (temps == celsius) & (well_v > ZERO_BIAS_V)
+        junction_pct = np.max(np.abs(well.current(well_v[well_rows], celsius) / well_a[well_rows] - 1)) * 100
+        kind = "fitted" if celsius in FIT_TEMPS_C else "not fitted"
+        progress(f"reverse: at {celsius:g} C ({kind}) the string diode in reverse within {string_pct:.1f}% and "
+                 f"the n-well junction within {junction_pct:.2f}% of the block run")
+    progress(f"reverse: string diode part {reverse.scale_a * 1e15:.4g} fA, power {reverse.power:.3g}, "
+             f"energy {reverse.energy_ev:.3g} eV, phi {reverse.phi * 1e3:.3g} mV, m {reverse.grading:.3g}, "
+             f"within {part_pct:.2f}% of the diode's reverse current; n-well Is {well.saturation_a:.4g} A, "
+             f"Eg {well.gap_ev:.3g} eV, G {well.conductance_s:.3g} S, within {well_pct:.2f}%")
+    return reverse, well
+
+
 def fit_coupling(folder, common):
     """How far W1 and W2 follow the pad at the swing frequency."""
     (folder / "leak_coupling.sp").write_text(fill(TEMPLATES / "leak_coupling.sp.in", {
@@ -333,15 +464,25 @@ def fit_turn_on(folder, common, core, devices, vdd, wrapper_path):
         progress(f"turn-on: clamp at {v_rail:.3g} V, model {float(clamp.on_resistance(v_rail)):.4g} Ohm, "
                  f"block run {v_rail / current:.4g} Ohm")
 
-    # the same release behind clamp_release's source and the wrapper's rail
-    source = re.findall(r"(?im)^rsrc\s+\S+\s+\S+\s+(\S+)\s*$", RELEASE_DECK.read_text())
-    if len(source) != 1:
-        raise BenchError(f"{RELEASE_DECK}: holds {len(source)} source resistors rsrc, one is expected")
-    feed = number(source[0]) + read_wrapper(wrapper_path)["r_vdd"]
-    rail_on = clamp.rail(vdd, feed)
-    progress(f"turn-on: fed through {feed:g} Ohm, the fired clamp holds the rail at {rail_on:.4g} V "
-             f"and GATE lets go after {gate_release(tau, vdd, threshold, rail_on) * 1e9:.4g} ns")
     return tau, threshold, clamp
+
+
+def release_source(path=RELEASE_DECK):
+    """The source resistance (Ohm) that feeds the rail in clamp_release."""
+    source = re.findall(r"(?im)^rsrc\s+\S+\s+\S+\s+(\S+)\s*$", Path(path).read_text())
+    if len(source) != 1:
+        raise BenchError(f"{path}: holds {len(source)} source resistors rsrc, one is expected")
+    try:
+        return number(source[0])
+    except ValueError:
+        raise BenchError(f"{path}: rsrc is '{source[0]}', not a number") from None
+
+
+def simulate_release(folder, header, netlist, wrapper_path):
+    """The clamp's release time (s) in clamp_release's own deck at this corner."""
+    (folder / "leak_release.sp").write_text(bench_deck(RELEASE_DECK, header, netlist, wrapper_path))
+    run_deck(folder, "leak_release.sp", [])
+    return read_figure(folder / "leak_release.log", "release_us") * 1e-6
 
 
 # gate lag from a cold start
@@ -520,7 +661,7 @@ def fit_trigger(folder, common, devices, ramp, temp_c):
 
 def gate_lag_figures(folder, common, devices, clamp, temp_c):
     """Prints the gate lag of the cold-start ramp from the model and from a
-    block run of the core."""
+    block run of the core, and returns the trigger and the ramp."""
     ramp = read_lag_ramp()
     trigger = fit_trigger(folder, common, devices, ramp, temp_c)
     time_s, (_, x2, gate, rail) = cold_start(trigger, clamp, ramp, LAG_STOP_S)
@@ -538,6 +679,7 @@ def gate_lag_figures(folder, common, devices, clamp, temp_c):
 
     print(f"gate_lag_model_ns = {model_lag * 1e9:.5g}")
     print(f"gate_lag_sim_ns = {sim_lag * 1e9:.5g}")
+    return trigger, ramp
 
 
 def simulate_swing(folder, header, netlist, wrapper_path):
@@ -554,24 +696,27 @@ def leakage_and_turn_on(folder, header, netlist, corner, vdd, wrapper_path):
     core = read_core(netlist)
     devices = find_devices(core)
     wells = read_well_diodes(wrapper_path)
+    wrapper = read_wrapper(wrapper_path)
     common = {"HEADER": header, "NETLIST": netlist, "WRAPPER": wrapper_path}
 
     # block runs and fits
     terms, temps_c, standby_sim = fit_standby(folder, common, devices, wells, vdd)
     diode = fit_string(folder, common, devices, vdd)
+    reverse, well = fit_reverse(folder, common, devices, diode, wrapper, vdd)
     w1_coupling, w2_coupling = fit_coupling(folder, common)
     tau, threshold, clamp = fit_turn_on(folder, common, core, devices, vdd, wrapper_path)
 
     # The swing bench takes about 15 s a run, so it runs at this corner's
     # temperature alone and the table leaves the others empty.
     swing_sim = simulate_swing(folder, header, netlist, wrapper_path)
+    branch = StringBranch(diode, reverse)
 
     def standby_model(celsius):
         return standby_current(terms, celsius)
 
     def swing_model(celsius):
-        return swing_current(diode, celsius, vdd, w1_coupling, w2_coupling,
-                             well_leakage=block_current(terms, "wells", celsius) / len(wells),
+        return swing_current(branch, celsius, vdd, w1_coupling, w2_coupling,
+                             well_leakage=lambda well_v: well.current(well_v, celsius),
                              pad_leakage=block_current(terms, "dn", celsius)).pad_mean
 
     # write the table for the datasheet
@@ -595,6 +740,23 @@ def leakage_and_turn_on(folder, header, netlist, corner, vdd, wrapper_path):
     print(f"clamp_ron_1v8_model_ohm = {float(clamp.on_resistance(RAIL_1V8)):.5g}")
     gate_lag_figures(folder, common, devices, clamp, temp_c)
 
+    # the release behind clamp_release's source and the wrapper's rail, and
+    # the same deck at this corner
+    source_ohm = release_source()
+    rail_on = clamp.rail(vdd, source_ohm + wrapper["r_vdd"])
+    release_model = gate_release(tau, vdd, threshold, rail_on)
+    release_sim = simulate_release(folder, header, netlist, wrapper_path)
+    progress(f"turn-on: fed through {source_ohm + wrapper['r_vdd']:g} Ohm, the fired clamp holds the rail at "
+             f"{rail_on:.4g} V and GATE lets go after {release_model * 1e9:.4g} ns, against "
+             f"{release_sim * 1e9:.4g} ns in clamp_release")
+    print(f"release_model_ns = {release_model * 1e9:.5g}")
+    print(f"release_sim_ns = {release_sim * 1e9:.5g}")
+
+    # say which figures a run that no fit uses checks
+    progress("turn-on: the gate lag is compared with the turnon_lag block run and the release with the "
+             "clamp_release deck, and no fit uses either")
+    progress("turn-on: the clamp's on-resistance is compared only with the turnon_clamp sweep it is fitted to, "
+             "and the detector time constant and the gate hold with no run")
 
 
 def run():

@@ -6,14 +6,15 @@ import numpy as np
 import pytest
 from scipy.special import i0
 
-from crowbar_pad.model import (REFERENCE_C, Clamp, Inverter, LeakageTerm, RailRamp, StringDiode, Transistor, Trigger,
-                               channel_law, cold_start, detector_tau, gate_hold, gate_lag, gate_release,
-                               junction_law, sine_mean, standby_current, swing_current, thermal_voltage,
-                               tunneling_law)
-from crowbar_pad.leakage_bench import (FIT_TEMPS_C, SWING_DECK, fit_channel_law, fit_clamp, fit_junction_law,
-                                       fit_string_diode, fit_tunneling_law, fit_well_law, fit_transistor,
-                                       read_device_sweep, read_lag_ramp, read_lag_run, read_standby, read_string,
-                                       read_trigger_matrix, standby_terms, trigger_chain)
+from crowbar_pad.model import (REFERENCE_C, Clamp, Inverter, LeakageTerm, RailRamp, StringBranch, StringDiode,
+                               StringReverse, Transistor, Trigger, WellJunction, channel_law, cold_start, detector_tau,
+                               gate_hold, gate_lag, gate_release, junction_law, sine_mean, standby_current,
+                               swing_current, thermal_voltage, tunneling_law, well_bias)
+from crowbar_pad.leakage_bench import (FIT_TEMPS_C, RELEASE_DECK, SWING_DECK, fit_channel_law, fit_clamp,
+                                       fit_junction_law, fit_string_diode, fit_string_reverse, fit_tunneling_law,
+                                       fit_well_junction, fit_well_law, fit_transistor, read_device_sweep,
+                                       read_lag_ramp, read_lag_run, read_reverse, read_standby, read_string,
+                                       read_trigger_matrix, release_source, standby_terms, trigger_chain)
 from crowbar_pad.spice_bench import (TEMPLATES, BenchError, bench_deck, fill, find_devices, inverter_lines,
                                      read_core, read_figure, read_numbers)
 
@@ -230,6 +231,155 @@ def test_swing_falls_as_the_wells_follow_the_pad():
     following = swing_current(diode, REFERENCE_C, 1.2, 0.46, 0.18).pad_mean
     print(f"still wells {still:.4g} A, wells following {following:.4g} A")
     assert following < still
+
+
+# reverse bias and the wells' balance
+
+class LinearDiode:
+    """G V in either polarity, whatever the temperature."""
+
+    def __init__(self, siemens):
+        self.siemens = siemens
+
+    def current(self, v_forward, temp_c):
+        return self.siemens * np.asarray(v_forward, dtype=float)
+
+
+NO_REVERSE = StringReverse(scale_a=0.0, power=0.0, energy_ev=0.0, phi=1.0, grading=1.0)
+
+
+def test_string_reverse_known_answers():
+    # m = 1 makes the law G Vr / phi, and it adds nothing in forward
+    law = StringReverse(scale_a=2e-14, power=3.0, energy_ev=0.5, phi=0.25, grading=1.0)
+    print(f"at 1 V reverse, {REFERENCE_C} C: {float(law.reverse(1.0, REFERENCE_C)):.6g} A")
+    assert float(law.reverse(1.0, REFERENCE_C)) == near(8e-14, rel=1e-12)
+    assert float(law.current(-1.0, REFERENCE_C)) == near(-8e-14, rel=1e-12)
+    assert float(law.current(0.3, REFERENCE_C)) == 0.0
+    assert float(law.reverse(1.0, 85.0)) == near(channel_law(85.0, 2e-14, 3.0, 0.5) * 4, rel=1e-12)
+
+    # a square-root law at 3 phi doubles its zero-bias value less one
+    root = StringReverse(scale_a=1e-14, power=0.0, energy_ev=0.0, phi=0.1, grading=0.5)
+    assert float(root.reverse(0.3, REFERENCE_C)) == near(1e-14, rel=1e-12)
+
+
+def test_well_junction_known_answers():
+    well = WellJunction(saturation_a=1.25e-13, gap_ev=1.11, conductance_s=1e-12)
+    vt = float(thermal_voltage(REFERENCE_C))
+    deep = float(well.current(1.2, REFERENCE_C))
+    print(f"n-well at 1.2 V reverse: {deep:.6g} A")
+    assert deep == near(1.25e-13 * -np.expm1(-1.2 / vt) + 1.2e-12, rel=1e-12)
+    assert float(well.current(0.0, REFERENCE_C)) == 0.0
+
+    # forward, the well below VSS, the current turns
+    assert float(well.current(-0.1, REFERENCE_C)) < 0
+    assert float(well.current(1.2, 85.0)) == near(junction_law(85.0, 1.25e-13, 1.11) + 1.2e-12, rel=1e-9)
+
+
+def test_well_bias_of_linear_diodes_is_the_network_solution():
+    # Diodes of conductance g and wells leaking G to VSS form a ladder:
+    # (2g + G) W1 - g W2 = g PAD and -g W1 + (2g + G) W2 = g VDD.
+    g, leak, pad, vdd = 1e-9, 2e-10, 0.5, 1.2
+    matrix = np.array([[2 * g + leak, -g], [-g, 2 * g + leak]])
+    expected = np.linalg.solve(matrix, [g * pad, g * vdd])
+    well = WellJunction(saturation_a=0.0, gap_ev=1.11, conductance_s=leak)
+    w1, w2 = well_bias(StringBranch(LinearDiode(g), NO_REVERSE), well, pad, vdd, REFERENCE_C)
+    print(f"W1 {w1:.6f} V, W2 {w2:.6f} V, network {expected}")
+    assert (w1, w2) == pytest.approx(tuple(expected), abs=1e-8)
+
+    # the pad and the rail swapped mirror the wells
+    w1_swapped, w2_swapped = well_bias(StringBranch(LinearDiode(g), NO_REVERSE), well, vdd, pad, REFERENCE_C)
+    assert (w1_swapped, w2_swapped) == pytest.approx((w2, w1), abs=1e-8)
+
+
+def test_well_bias_splits_a_forward_string_evenly():
+    # Without well leakage three equal exponential diodes share the excess.
+    diode = ExponentialDiode(1e-12, 0.05)
+    no_leak = WellJunction(saturation_a=0.0, gap_ev=1.11, conductance_s=0.0)
+    w1, w2 = well_bias(StringBranch(diode, NO_REVERSE), no_leak, 2.4, 1.2, REFERENCE_C)
+    print(f"pad 2.4 V: W1 {w1:.6f} V, W2 {w2:.6f} V")
+    assert (w1, w2) == pytest.approx((2.0, 1.6), abs=1e-6)
+
+    # with the pad at VDD the wells leak and sit below it, W2 lowest
+    leaky = WellJunction(saturation_a=0.0, gap_ev=1.11, conductance_s=1e-12)
+    w1, w2 = well_bias(StringBranch(diode, NO_REVERSE), leaky, 1.2, 1.2, REFERENCE_C)
+    print(f"pad at VDD with leaking wells: W1 {w1:.6f} V, W2 {w2:.6f} V")
+    assert 1.2 > w1 > w2 > 1.0
+
+
+def test_swing_takes_a_well_leakage_that_follows_the_well():
+    # a well leakage of a constant and the same as a function give one answer
+    diode = ExponentialDiode(1e-12, 0.05)
+    constant = swing_current(diode, REFERENCE_C, 1.2, 0.46, 0.18, well_leakage=2e-12).pad_mean
+    function = swing_current(diode, REFERENCE_C, 1.2, 0.46, 0.18,
+                             well_leakage=lambda well: np.full_like(well, 2e-12)).pad_mean
+    print(f"constant {constant:.6g} A, as a function {function:.6g} A")
+    assert function == near(constant, rel=1e-9)
+
+    # a leakage that grows with the well draws more through Dp1
+    growing = swing_current(diode, REFERENCE_C, 1.2, 0.46, 0.18, well_leakage=lambda well: 2e-12 * well).pad_mean
+    assert growing > swing_current(diode, REFERENCE_C, 1.2, 0.46, 0.18).pad_mean
+
+
+def test_reverse_fits_recover_known_laws():
+    law = StringReverse(scale_a=1e-15, power=20.0, energy_ev=0.3, phi=0.007, grading=0.78)
+    well = WellJunction(saturation_a=1.25e-13, gap_ev=1.11, conductance_s=1e-12)
+    reverse_v = np.tile(np.arange(0.01, 1.2001, 0.01), len(TEMPS))
+    temps_c = np.repeat(TEMPS, reverse_v.size // len(TEMPS))
+    channel = 1e-13 * np.ones_like(reverse_v)
+    fitted, residual = fit_string_reverse(temps_c, -reverse_v, law.reverse(reverse_v, temps_c), -channel)
+    fitted_well, well_residual = fit_well_junction(temps_c, reverse_v, well.current(reverse_v, temps_c))
+    print(f"reverse fit {fitted}, within {residual:.2g}%; well fit {fitted_well}, within {well_residual:.2g}%")
+    at = np.array([0.05, 0.6, 1.2])
+    for celsius in TEMPS:
+        assert fitted.reverse(at, celsius) == near(law.reverse(at, celsius), rel=1e-3)
+    assert (fitted_well.saturation_a, fitted_well.gap_ev, fitted_well.conductance_s) == \
+        near((1.25e-13, 1.11, 1e-12), rel=1e-6)
+
+    # a part twice as large is told apart
+    doubled, _ = fit_string_reverse(temps_c, -reverse_v, 2 * law.reverse(reverse_v, temps_c), -channel)
+    assert float(doubled.reverse(0.6, REFERENCE_C)) == near(2 * float(law.reverse(0.6, REFERENCE_C)), rel=1e-3)
+
+
+def test_reverse_fits_refuse_currents_that_are_not_positive():
+    reverse_v = np.tile(np.arange(0.01, 1.2001, 0.01), len(TEMPS))
+    temps_c = np.repeat(TEMPS, reverse_v.size // len(TEMPS))
+    part = 1e-14 * reverse_v
+    part[7] = 0.0
+    with pytest.raises(BenchError, match="not a positive number"):
+        fit_string_reverse(temps_c, -reverse_v, part, part)
+    with pytest.raises(BenchError, match="not a positive number"):
+        fit_well_junction(temps_c, reverse_v, part)
+    with pytest.raises(BenchError, match="too few reverse biases"):
+        fit_well_junction(temps_c[:5], reverse_v[:5], part[:5] + 1e-15)
+
+
+def test_reverse_sweep_is_read_and_checked(tmp_path):
+    temps_c, points = (-40.0, 27.0), 3
+    rows = np.column_stack([np.zeros(6), np.repeat(temps_c, points), np.tile([0.1, 0.0, -0.1], 2),
+                            np.ones(6), np.ones(6), np.ones(6), 2 * np.ones(6)])
+    path = tmp_path / "leak_reverse.txt"
+    np.savetxt(path, rows)
+    (temps, forward, anode, well_v, well_a), values = read_reverse(path, temps_c, points, ["@probe"])
+    assert np.array_equal(temps, np.repeat(temps_c, points)) and np.array_equal(values["@probe"], 2 * np.ones(6))
+    with pytest.raises(BenchError, match="the sweeps are not at -40, 0 C"):
+        read_reverse(path, (-40.0, 0.0), points, ["@probe"])
+    with pytest.raises(BenchError, match="holds 6 rows of 7 columns"):
+        read_reverse(path, temps_c, points, ["@probe", "@other"])
+    path.write_text(path.read_text().replace("1.000000000000000000e+00", "nan", 1))
+    with pytest.raises(BenchError, match="not a number"):
+        read_reverse(path, temps_c, points, ["@probe"])
+
+
+def test_release_source_is_read_from_the_release_deck(tmp_path):
+    print(f"clamp_release feeds the rail through {release_source(ROOT / RELEASE_DECK):g} Ohm")
+    assert release_source(ROOT / RELEASE_DECK) == near(1.0, rel=1e-12)
+    deck = tmp_path / "release.sp"
+    deck.write_text("title\nrsrc src vdd 1x\n")
+    with pytest.raises(BenchError, match="not a number"):
+        release_source(deck)
+    deck.write_text("title\n")
+    with pytest.raises(BenchError, match="holds 0 source resistors"):
+        release_source(deck)
 
 
 # clamp turn-on
@@ -512,6 +662,8 @@ def test_a_swing_log_without_its_figure_fails_clearly(tmp_path):
     ("leak_standby.sp.in", ["HEADER", "NETLIST", "WRAPPER", "PROBES", "TEMP_FROM", "TEMP_TO"]),
     ("leak_string.sp.in", ["HEADER", "NETLIST", "PROBES", "TEMPS", "FORWARD_FROM", "FORWARD_TO", "FORWARD_STEP"]),
     ("leak_coupling.sp.in", ["HEADER", "NETLIST", "WRAPPER", "SWING_HZ"]),
+    ("leak_reverse.sp.in", ["HEADER", "NETLIST", "PROBES", "TEMPS", "FORWARD_V", "REVERSE_TO", "STEP_V", "WELL_MODEL",
+                            "WELL_AREA", "WELL_PERIM"]),
     ("turnon_blocks.sp.in", ["HEADER", "NETLIST", "RESISTOR", "CAPACITOR", "INVERTER", "LOW_HZ", "RAIL_TO",
                           "RAIL_STEP"]),
     ("turnon_lag_devices.sp.in", ["HEADER", "NETLIST", "NMOS", "PMOS", "NMOS_SENSE", "PMOS_SENSE", "SWEEP_TO",

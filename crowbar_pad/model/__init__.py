@@ -6,8 +6,8 @@ from crowbar_pad.model.capacitance import (Bias, FORWARD_FRACTION, Forward, Junc
                                            pad_capacitance, port_admittance)
 from crowbar_pad.model.channel import StringDiode
 
-from crowbar_pad.model.leakage import (LeakageTerm, SWING_POINTS, SwingResult, block_current, channel_law,
-                                       falling_root, junction_law, sine_mean, standby_current, swing_current,
-                                       tunneling_law)
+from crowbar_pad.model.leakage import (LeakageTerm, SWING_POINTS, StringBranch, StringReverse, SwingResult,
+                                       WellJunction, block_current, channel_law, falling_root, junction_law, sine_mean,
+                                       standby_current, swing_current, tunneling_law, well_bias)
 from crowbar_pad.model.turnon import (Clamp, Inverter, LAG_FROM_V, LAG_GAP_V, RailRamp, TRIGGER_NODES, Transistor,
                                       Trigger, cold_start, detector_tau, gate_hold, gate_lag, gate_release, overdrive)
