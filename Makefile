@@ -128,19 +128,21 @@ crossings: netlists extracted
 	@cat runs/crossings.txt
 
 # pad capacitance model against the extracted macro at each corner, with the
-# tables for the datasheet's plots
+# tables for the datasheet's plots, the model's parameter files and the
+# block runs that its tests compare the calls with
 .PHONY: model clamp_release
 
 model: extracted
 	@echo "The model against the extracted macro, from signoff sim $(CONFIG) model model_leakage, written by make model." >runs/model.txt
 	@for corner in $(CORNERS); do \
 	  echo "running model at $$corner"; \
-	  signoff sim $(CONFIG) model model_leakage --corner $$corner --out build/model/$$corner | tee -a runs/model.txt || exit 1; \
+	  signoff sim $(CONFIG) model model_leakage --corner $$corner -j 1 --out build/model/$$corner | tee -a runs/model.txt \
+	    || echo "model at $$corner: signoff sim exited with $$?, a missed row or a failed bench" | tee -a runs/model.txt; \
 	done
-	@for table in model_cap model_bias model_leakage; do \
+	@set -e; for table in model_cap model_bias model_leakage; do \
 	  bench=$$( [ $$table = model_leakage ] && echo model_leakage || echo model ); \
 	  { echo "# written by make model from signoff sim $(CONFIG) model model_leakage at $(CORNERS)"; \
-	    head -n 1 build/model/tt/spec/$$bench/tt/$$table.csv; \
+	    head -n 1 build/model/$(firstword $(CORNERS))/spec/$$bench/$(firstword $(CORNERS))/$$table.csv; \
 	    for corner in $(CORNERS); do tail -n +2 build/model/$$corner/spec/$$bench/$$corner/$$table.csv; done; \
 	  } >runs/$$table.csv; \
 	done
@@ -150,7 +152,16 @@ model: extracted
 	    grep -v -e ': running ' build/model/$$corner/spec/$$bench/$$corner/command.log; \
 	  done; \
 	done >runs/model_fits.txt
-	@echo "wrote runs/model.txt, runs/model_fits.txt, runs/model_cap.csv, runs/model_bias.csv and runs/model_leakage.csv"
+	@# A bench that failed left no parameters, so gathering them stops here.
+	@for corner in $(CORNERS); do \
+	  python3 -m crowbar_pad.model.gather --corner $$corner --out crowbar_pad/model/parameters/$$corner.toml \
+	    --source "signoff sim $(CONFIG) model model_leakage --corner $$corner -j 1 --out build/model/$$corner" \
+	    build/model/$$corner/spec/model/$$corner/parameters.toml \
+	    build/model/$$corner/spec/model_leakage/$$corner/parameters.toml || exit 1; \
+	  python3 tests/cases/make_call_cases.py --corner $$corner --run build/model/$$corner || exit 1; \
+	done
+	@echo "wrote runs/model.txt, runs/model_fits.txt, runs/model_cap.csv, runs/model_bias.csv, runs/model_leakage.csv,"
+	@echo "crowbar_pad/model/parameters/*.toml and tests/cases/model_calls_*.toml"
 
 # the clamp's release with VDD held, at each corner
 clamp_release: netlists extracted

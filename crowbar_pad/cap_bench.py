@@ -317,5 +317,10 @@ def run():
     print(f"bias_error_pct = {bias_error:.4f}")
     print(f"real_error_pct = {real_error:.4f}")
 
+    # keep the fitted parameters for the model's loader
+    from crowbar_pad.model import write_capacitance
+    write_capacitance(folder, corner, vdd, corner_temperature(), macro, (pad_biases[0], pad_biases[-1]),
+                      (LOW_HZ, BAND_HZ[1]))
+
 if __name__ == "__main__":
     sys.exit(bench_main(run))

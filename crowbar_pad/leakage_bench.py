@@ -9,13 +9,14 @@ from scipy.optimize import brentq, least_squares
 
 from crowbar_pad.merge_fingers import number
 from crowbar_pad.model import (BOLTZMANN_EV, JUNCTION_XTI, LAG_FROM_V, LAG_GAP_V, REFERENCE_C, TRIGGER_NODES, Clamp,
-                               Inverter, LeakageTerm, RailRamp, StringBranch, StringDiode, StringReverse, Transistor,
-                               Trigger, WellJunction, block_current, cold_start, detector_tau, gate_hold, gate_lag,
-                               gate_release, kelvin, standby_current, swing_current, thermal_voltage)
-from crowbar_pad.spice_bench import (TEMPLATES, WRAPPER, BenchError, bench_deck, bench_main, corner_temperature,
-                                     environment, fill, find_devices, inverter_lines, only, progress, read_core,
-                                     read_figure, read_numbers, read_table, read_well_diodes, read_wrapper, rename,
-                                     run_deck, write_csv, write_spiceinit)
+                               Inverter, LeakageTerm, LeakagePart, RailRamp, StringBranch, StringDiode, StringReverse,
+                               Transistor, Trigger, TurnOnPart, WellJunction, block_current, cold_start, detector_tau,
+                               gate_hold, gate_lag, gate_release, kelvin, standby_current, swing_current,
+                               thermal_voltage, write_part)
+from crowbar_pad.spice_bench import (TEMP_RANGE_C, TEMPLATES, WRAPPER, BenchError, bench_deck, bench_main,
+                                     corner_temperature, environment, fill, find_devices, inverter_lines, only,
+                                     progress, read_core, read_figure, read_numbers, read_table, read_well_diodes,
+                                     read_wrapper, rename, run_deck, write_csv, write_spiceinit)
 
 SWING_DECK = "benches/swing.sp"
 RELEASE_DECK = Path("benches/clamp_release.sp")
@@ -691,7 +692,7 @@ def simulate_swing(folder, header, netlist, wrapper_path):
 
 def leakage_and_turn_on(folder, header, netlist, corner, vdd, wrapper_path):
     """Fits the leakage and turn-on parts at this corner, prints their figures
-    and writes model_leakage.csv."""
+    and writes model_leakage.csv and the parameter file's part."""
     temp_c = corner_temperature()
     core = read_core(netlist)
     devices = find_devices(core)
@@ -738,7 +739,7 @@ def leakage_and_turn_on(folder, header, netlist, corner, vdd, wrapper_path):
     print(f"gate_hold_model_ns = {gate_hold(tau, vdd, threshold) * 1e9:.5g}")
     print(f"clamp_ron_model_ohm = {float(clamp.on_resistance(vdd)):.5g}")
     print(f"clamp_ron_1v8_model_ohm = {float(clamp.on_resistance(RAIL_1V8)):.5g}")
-    gate_lag_figures(folder, common, devices, clamp, temp_c)
+    trigger, ramp = gate_lag_figures(folder, common, devices, clamp, temp_c)
 
     # the release behind clamp_release's source and the wrapper's rail, and
     # the same deck at this corner
@@ -757,6 +758,16 @@ def leakage_and_turn_on(folder, header, netlist, corner, vdd, wrapper_path):
              "clamp_release deck, and no fit uses either")
     progress("turn-on: the clamp's on-resistance is compared only with the turnon_clamp sweep it is fitted to, "
              "and the detector time constant and the gate hold with no run")
+
+    # keep the fitted parts for the model's loader
+    leakage = LeakagePart(terms=terms, string_diode=diode, string_reverse=reverse, well=well,
+                          coupling_w1=w1_coupling, coupling_w2=w2_coupling,
+                          temp_range_c=tuple(float(value) for value in TEMP_RANGE_C))
+    turn_on = TurnOnPart(detector_tau_s=tau, threshold_v=threshold, clamp=clamp,
+                         clamp_range_v=(CLAMP_FIT_FROM_V, RAIL_SWEEP_V[0]), trigger=trigger, ramp=ramp,
+                         device_top_v=ramp.top, release_source_ohm=source_ohm, rail_ohm=wrapper["r_vdd"])
+    path = write_part(folder, corner, vdd, temp_c, {"leakage": leakage, "turnon": turn_on})
+    progress(f"wrote {path.name}")
 
 
 def run():

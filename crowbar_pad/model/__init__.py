@@ -11,3 +11,5 @@ from crowbar_pad.model.leakage import (LeakageTerm, SWING_POINTS, StringBranch, 
                                        standby_current, swing_current, tunneling_law, well_bias)
 from crowbar_pad.model.turnon import (Clamp, Inverter, LAG_FROM_V, LAG_GAP_V, RailRamp, TRIGGER_NODES, Transistor,
                                       Trigger, cold_start, detector_tau, gate_hold, gate_lag, gate_release, overdrive)
+from crowbar_pad.model.parameters import CORNERS, ParameterError, write_part
+from crowbar_pad.model.corner import CapacitancePart, CornerModel, LeakagePart, TurnOnPart, load, write_capacitance
