@@ -120,9 +120,10 @@ def test_standby_current_between_fitted_temperatures(models, corner):
 
 
 SWING_CASES = [pytest.param(corner, marks=pytest.mark.xfail(strict=False, reason=(
-    "at ss_cold the swing deck's 100-period mean is below its own resolution: reltol 1e-4 leaves about "
-    "2 nA of charge error across the window and the wells still drift, so the deck reads -1.1 nA where "
-    "it reads +0.93 nA with reltol 1e-6")))
+    "at ss_cold the swing deck's figure is below its resolution: each restart from its presets moves the "
+    "wells by about 6 mV, which take microseconds to settle again, and reltol 1e-4 leaves about 2 nA of "
+    "charge error in the 100-period mean, so it reads -1.11 nA where one 10 us transient at reltol 1e-6 "
+    "settles at 0.90 to 0.96 nA and the model gives 0.99 nA")))
     if corner == "ss_cold" else corner for corner in CORNERS]
 
 
