@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import curve_fit, least_squares
 
 from crowbar_pad.channel_fit import fit_string_run, write_string_deck
-from crowbar_pad.model import Bias, Forward, Junction, Macro, pad_admittance, pad_capacitance
+from crowbar_pad.model import Bias, Forward, Junction, Macro, pad_admittance, pad_capacitance, write_capacitance
 from crowbar_pad.model.capacitance import depletion_law
 from crowbar_pad.rf import BAND_HZ, EDGE_TOLERANCE, MeasurementError, admittance, capacitance, read_one_port
 from crowbar_pad.spice_bench import (TEMPLATES, WRAPPER, BenchError, bench_deck, bench_main, corner_temperature,
@@ -492,6 +492,10 @@ def run():
     print(f"rf_pad_cap_ff = {np.max(result.rf_cap) * 1e15:.4f}")
     print(f"bias_error_pct = {result.bias_error_pct:.4f}")
     print(f"real_error_pct = {result.real_error_pct:.4f}")
+
+    # keep the fitted parameters for the model's loader
+    write_capacitance(folder, corner, vdd, temp_c, macro, (result.pad_biases[0], result.pad_biases[-1]),
+                      (LOW_HZ, BAND_HZ[1]))
 
 
 if __name__ == "__main__":
