@@ -86,13 +86,10 @@ def test_wells_follow_the_macro_between_fitted_biases(models, corner):
     assert worst_share <= WELL_SHARE_TOLERANCE
 
 
-CAPACITANCE_CASES = [pytest.param(corner, marks=pytest.mark.xfail(strict=False, reason=(
-    "at ff_hot the string's forward charge law reads 5.1% high at 2.64 V (318.9 against 303.3 fF), "
-    "with the macro's own wells as well, as the model_bias row shows")))
-    if corner == "ff_hot" else corner for corner in CORNERS]
 
 
-@pytest.mark.parametrize("corner", CAPACITANCE_CASES)
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_pad_capacitance_follows_the_macro_between_fitted_biases(models, corner):
     model = models[corner]
     freq_hz, rows = unfitted_biases(corner)
@@ -195,7 +192,7 @@ def garbled_copy(tmp_path, old, new):
 
 @pytest.mark.parametrize("old, new, message", [
     ("[leakage.string_diode]", "[leakage.string_diode", "not a parameter file"),
-    ("pinch_slope = ", "pinch_slope = '0.98' #", r"string_diode.pinch_slope: '0.98' is not a finite number"),
+    ("pinch_slope = ", "pinch_slope = '0.98' #", r"pinch_slope: '0.98' is not a finite number"),
     ("pinch_slope = ", "pinch_error = ", "StringDiode has no field pinch_error"),
     ("[turnon", "[turn_on", r"holds the unknown \[turn_on\]"),
     ('[corner]\nname = "tt"\n', "[corner]\n", "Stamp's field name is missing"),
@@ -239,7 +236,7 @@ def test_a_field_added_to_a_class_flows_through(tmp_path):
     class WiderDiode(StringDiode):
         series_ohm: float = 0.0
 
-    diode = WiderDiode(1.8e-5, 1.8, -0.43, 6.8e-4, 0.99, 5.7e-18, 1.11, series_ohm=55.0)
+    diode = WiderDiode(1.8e-5, 1.8, -0.43, 6.8e-4, 0.5, 0.99, 5.7e-18, 1.11, series_ohm=55.0)
     write_toml(tmp_path / "diode.toml", {"diode": to_table(diode)}, "test")
     again = from_table(WiderDiode, read_toml(tmp_path / "diode.toml")["diode"], "diode")
     print(f"read back {again}")
