@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1, a review of the layout and model plan added L1 to L3, and a review of the drawn core added R3-1 to R3-6. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Results are from the extracted core unless they say otherwise.
+The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1, a review of the layout and model plan added L1 to L3, and a review of the drawn core and the model added R3-1 to R3-8. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Results are from the extracted core unless they say otherwise.
 
 The design-review runs are Makefile targets (``make dr1`` and so on), and each records its printed result in ``runs/``.
 
@@ -119,3 +119,13 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - minor
      - n-tap stripes between the device columns of each string well.
      - The anode-to-tap figure of the current check. Result: 11.19 um before, 2.54 um after in each string well. The wells grew to 735.46 um2 (``tests/test_wells.py``), and the swing row reads 8.07 uA at ff_hot against 8.02 uA before.
+   * - R3-7
+     - The model's main figure mostly re-adds the block runs it was fitted to, because at the pad at VDD the string diodes sit within 36 mV of a fitted bias. With Dp2 and Dp3 doubled it read 9.7% at tt and with Dn's depletion doubled 8.7%, both inside the 10% row. The bias sweep caught both, but nothing judged it, and Re(Y11) sat 17 to 20% above the macro's with nothing comparing it.
+     - serious
+     - The capacitance bench prints ``bias_error_pct``, the worse of the band at VDD and the pad sweep from 0 to 2 VDD at 6 GHz, and ``real_error_pct``, the error of Re(Y11) over the band. Rows of the project's own judge them at 5% and 20% at every corner. The fits were mended where the review found them wrong: each junction's series resistance and depletion part now come from its own junction capacitance at its operating point, the resistance is constant with bias (49.8 Ohm a string diode, 199 Ohm for Dn), Dn's fixed part follows its gate overlap with bias, the depletion law bends to twice C0 in forward bias, and the string channel is fitted once and shared by the capacitance and leakage parts. Parameters without junction physics are called effective in the docstrings.
+     - ``model_bias`` and ``model_real`` in ``signoff run signoff/crowbar_pad.toml``, and ``tests/test_model_discrimination.py`` on block runs recorded at tt, ss_cold and ff_hot. Result: 0.26 to 1.29% and 0.65 to 1.02% over the four corners (``make model``). The string diodes' bias read with the wrong sign, Dp2 and Dp3 doubled, Dn's depletion part doubled and the well junctions doubled each fail a judged row at all three corners. Five smaller faults pass every row and are listed as misses in the test file (among them Dn's series resistance 1.44 times too large and the channel conductance doubled).
+   * - R3-8
+     - The model could not be called outside its bench. Its parameters lived only as log text, the pad capacitance needed W1 and W2 from a SPICE operating point (with W1 = W2 = VDD the bias error went from 1.1% to 59%), and no unit or valid range was stated.
+     - serious
+     - Each model bench writes its fitted parameters, and ``make model`` gathers them into one generated parameter file a corner. ``crowbar_pad.model.load(corner)`` gives calls in SI units for the pad capacitance and admittance, the well bias, the standby and swing current, the detector time constant, the gate hold, the gate lag and the release. W1 and W2 come from the wells' own DC balance, with a reverse law for the string diodes and an n-well junction law fitted to a reverse sweep of the extracted core. An input outside the fitted range raises an error that names the range.
+     - ``tests/test_model_calls.py`` against block runs copied by ``make model``. Result: W1 and W2 within 0.5 to 2.8 mV of the macro's operating point at pad biases that no junction was fitted at, the standby current within 0.3% at 0 and 55 C, which were not fitted, and out-of-range inputs and garbled parameter files refused. The swing current at ss_cold can't be compared, because the deck does not resolve 1 nA there (``signoff/pending``).

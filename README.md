@@ -71,7 +71,7 @@ Each bench is a plain ngspice deck in `benches/` that prints its figures as `nam
 
 ## Design notes
 
-The string diodes are gate-off sg13_hv_pmos devices, 2 fingers of 2.5 um at l 1.8 um in 40 copies, each in its own n-well. A forward-biased gate-off PMOS conducts through its channel, because the anode acts as its source. At the swing's peak (0.44 V forward per diode, ff, 85 C) this channel current sets the swing row, so l is the shortest that keeps the row 20% inside its limit. The series resistance of each diode is the card's own RJUND and RWELL (55 Ohm), which follow the drawn w, l and ng, so no extra resistor is added. Dn is a gate-off sg13_hv_nmos, 0.9 um in 24 copies.
+The string diodes are gate-off sg13_hv_pmos devices, 2 fingers of 2.5 um at l 1.8 um in 40 copies, each in its own n-well. A forward-biased gate-off PMOS conducts through its channel, because the anode acts as its source. At the swing's peak (0.44 V forward per diode, ff, 85 C) this channel current sets the swing row, so l is the shortest that keeps the row 20% inside its limit. The series resistance of each diode is the card's own RJUND and RWELL (49.8 Ohm in `make model`), which follow the drawn w, l and ng, so no extra resistor is added. Dn is a gate-off sg13_hv_nmos, 0.9 um in 24 copies.
 
 The trigger's rhigh (0.5 by 76 um) and 2 pF of MIM give a time constant of 293 ns (ff, 85 C) to 794 ns (ss, -40 C). Small MIM capacitors preset X1 high and X2 low, so the clamp gate follows VDD from a cold start. A 2 pF MIM from GATE to VSS and another from the trigger's VDD to VSS keep the gate at 0.97 of the rail or more while the rail rings during a stress. The trigger has no latch, and with VDD held at its supply the clamp turns off 0.25 to 0.69 us after an event (`clamp_release`). The clamp is 1600 um of sg13_lv_nmos at l 0.13 um in 160 fingers, which gives 1.3 A at Vgs 1.8 V and Vds 2.0 V at ss, 85 C on the schematic. VDD may rise above the thin-oxide rating of 1.6 V during a stress. This is a transient assumption.
 
@@ -92,7 +92,7 @@ The core is extracted whole, with capacitance only, and judged on its own by `si
 
 ## Model
 
-`crowbar_pad/model/` gives the pad capacitance against bias and frequency, the leakage against temperature and the clamp's turn-on. The `model` bench (`crowbar_pad/cap_bench.py`) runs the block decks in `benches/model/` on the extracted core at each corner, fits the model's parameters to them and prints `cap_error_pct`, the largest difference of the model's pad capacitance from the macro's own `rf` figure over 3.1 to 10.6 GHz. It reads 0.26 to 0.40% over the four corners (`make model`, `runs/model.txt`). The diode terms come from the extracted core rather than the leaves, because the extracted devices run without the kit's pre-layout overlap. The model's other figures are in the datasheet.
+`crowbar_pad/model/` gives the pad capacitance and admittance against bias and frequency, the well bias, the leakage against temperature and the clamp's turn-on. Two command benches fit it to block runs of the extracted core at each corner, from the templates in `benches/model/`. The `model` bench (`crowbar_pad/cap_bench.py`) fits the junctions and the string diodes' forward parts and compares the model with the macro, and the `model_leakage` bench (`crowbar_pad/leakage_bench.py`) fits the leakage laws, the wells' DC balance and the turn-on. The string channel is fitted once (`crowbar_pad/channel_fit.py`) and shared by both. The diode terms come from the extracted core rather than the leaves, because the extracted devices run without the kit's pre-layout overlap. `make model` runs both benches at the four corners, records their output in `runs/` and writes one parameter file a corner into `crowbar_pad/model/parameters/`, which `crowbar_pad.model.load(corner)` reads. The rows that judge the model, its figures and how to call it are in the crowbar-pad datasheet, sections "Pad capacitance", "Leakage", "Clamp turn-on" and "Using the model".
 
 Two planted circuit faults are judged in `signoff/crowbar_pad.toml`, each a one-hunk patch of a leaf schematic, whose size the leaf's layout script reads, then drawn and extracted again. One types Dn's finger width as 9 um for 0.9 um, which fails the pad capacitance row (167.3 to 181.1 fF over the corners) and, in a scratch copy run with `signoff sim` at ss_hot, moved the model's pad capacitance from 69.9 to 180.8 fF. The other types the detector resistor 5 um wide for 0.5 um, which cuts the detector's time constant tenfold and fails the clamp gate hold.
 

@@ -123,3 +123,15 @@ The string diode's channel was fitted twice with different parameters, once from
 
 ### Kit reference in the rf and swing decks
 With the kit's pad diodes chosen by a `protection` parameter inside `rf.sp` and `swing.sp`, the model bench stopped with "unknown subckt trigger", because ngspice reads the subcircuits of both `.if` branches and the bench's netlist holds only the core. The kit reference file now includes the trigger and clamp leaf netlists. `signoff` then ran the two leaves from their schematics in those benches and printed the locked rf and swing rows as met on the schematic, although the macro ran extracted. The models configuration now gives the leaves their layout, so every cell in these benches runs extracted and the figures are unchanged (66.231 fF at tt).
+
+### String diodes' reverse law up to 2 VDD
+The first reverse sweep of Dp1 for the wells' DC balance ran to 2 VDD, and the reverse law ran into its fit bounds, because band-to-band tunnelling dominates above VDD and no single power law held the whole sweep. With the pad from 0 to 2 VDD no string diode sees more than VDD in reverse, so the sweep now stops at VDD and leaves out biases within 5 mV of zero. The law holds the block run within 0.9 to 1.7% from -40 to 85 C, at 0 and 55 C too, which it was not fitted at.
+
+### Anode current below the simulator's resolution at -40 C
+At -40 C the reverse current of Dp1 is a few fA, and the current through a source is only resolved to about that, so the sweep read quantisation noise. The fit now reads the device's own probes and checks them against the anode current where the current is resolved.
+
+### make model stopped at a missed row
+`signoff sim` exits 1 when a row it prints is missed, so `make model` stopped at ff_hot while `model_bias` and `model_real` still missed there, and no parameter file was written. The target now records the exit status beside the figures and goes on. A bench that really failed leaves no parameters, and gathering them stops the target there.
+
+### Swing deck at ss_cold
+The swing deck prints 0.00111 uA at ss_cold, with the signed mean at -1.11 nA, against 0.96 nA from the model. The same deck at reltol 1e-6 reads 0.93 nA and with a 1000-period window 0.63 nA, and one continuous 10 us transient at reltol 1e-6 settles at 0.90 to 0.96 nA with its wells within 3.5 mV of the model's. Each restart from the deck's well presets moves the wells by about 6 mV, which take microseconds to settle, and reltol 1e-4 leaves about 2 nA of charge error in the 100-period mean, so the deck can't resolve 1 nA. The swing row is judged at ff_hot alone and a settled run at ss_cold would take about 15 minutes, so the deck is unchanged and the item stays in `signoff/pending`.
