@@ -5,7 +5,8 @@ from scipy.optimize import least_squares
 
 from crowbar_pad.model.channel import StringDiode
 from crowbar_pad.model.physics import BOLTZMANN_EV, JUNCTION_XTI, REFERENCE_C, kelvin, thermal_voltage
-from crowbar_pad.spice_bench import TEMPLATES, BenchError, fill, progress, read_table, run_deck
+from crowbar_pad.spice_bench import (BALANCE_SHARE, PROBE_FLOOR_A, TEMPLATES, BenchError, fill, progress, read_table,
+                                     run_deck)
 
 STRING_DECK = "leak_string.sp"
 STRING_OUTPUT = "leak_string.txt"
@@ -22,11 +23,6 @@ JUNCTION_FIT_V = (0.35, 0.6)
 
 # the device's own variables: channel, source and drain junction currents
 STRING_VARIABLES = ("ids", "ijs", "ijd")
-
-# The probes must account for the anode current within this share and the
-# floor that the simulator's gmin leaves, in A.
-BALANCE_SHARE = 0.01
-PROBE_FLOOR_A = 1e-12
 
 # A law that misses the current or its slope by more than this share fails.
 CHANNEL_FIT_SHARE = 0.1

@@ -14,10 +14,10 @@ from crowbar_pad.model import (BOLTZMANN_EV, JUNCTION_XTI, LAG_FROM_V, LAG_GAP_V
                                Transistor, Trigger, TurnOnPart, WellJunction, block_current, cold_start, detector_tau,
                                gate_hold, gate_lag, gate_release, kelvin, standby_current, swing_current,
                                thermal_voltage, write_part)
-from crowbar_pad.spice_bench import (TEMP_RANGE_C, TEMPLATES, WRAPPER, BenchError, bench_deck, bench_main,
-                                     corner_temperature, environment, fill, find_devices, inverter_lines, only,
-                                     progress, read_core, read_figure, read_numbers, read_table, read_well_diodes,
-                                     read_wrapper, rename, run_deck, write_csv, write_spiceinit)
+from crowbar_pad.spice_bench import (BALANCE_SHARE, PROBE_FLOOR_A, TEMP_RANGE_C, TEMPLATES, WRAPPER, BenchError,
+                                     bench_deck, bench_main, corner_temperature, environment, fill, find_devices,
+                                     inverter_lines, only, progress, read_core, read_figure, read_numbers, read_table,
+                                     read_well_diodes, read_wrapper, rename, run_deck, write_csv, write_spiceinit)
 
 SWING_DECK = "benches/swing.sp"
 RELEASE_DECK = Path("benches/clamp_release.sp")
@@ -58,12 +58,6 @@ OFF_SHARE = 0.5
 
 # A term under this current at every fitting temperature is left out, in A.
 NEGLIGIBLE_A = 1e-15
-
-# The terms must account for the whole standby current within this share,
-# and a diode's probes for its terminal current within it and the floor
-# that the simulator's gmin leaves, in A.
-BALANCE_SHARE = 0.01
-PROBE_FLOOR_A = 1e-12
 
 STANDBY_VARS = ("vds", "ids", "iavl", "igs", "igd", "igb", "igidl", "igisl", "ijs", "ijd")
 MECHANISMS = {"channel": ("ids", "iavl"), "tunneling": ("igs", "igd", "igb", "igidl", "igisl"),

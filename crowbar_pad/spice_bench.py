@@ -21,6 +21,11 @@ KIT_SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 # the model's temperature range, in C
 TEMP_RANGE_C = (-40, 85)
 
+# Leakage terms and device probes must account for the current they split
+# within this share, over the floor that the simulator's gmin leaves, in A.
+BALANCE_SHARE = 0.01
+PROBE_FLOOR_A = 1e-12
+
 MOS_MODEL = re.compile(r"^sg13_(lv|hv)_(n|p)mos$")
 
 class BenchError(RuntimeError):
@@ -170,7 +175,6 @@ def read_table(path, columns, rows):
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path}: holds a value that is not a number")
     return table
-
 
 
 def read_numbers(path, count):
