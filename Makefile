@@ -29,9 +29,10 @@ ATTEMPTS := ps_attempt_1 ps_attempt_2 ps_attempt_3
 
 all: netlists layout extracted
 
-# Python packages that pyproject.toml lists, with pytest
+# Python packages that pyproject.toml lists, with pytest. The flag lets pip
+# install into a distribution's own Python too, which refuses it otherwise.
 packages:
-	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore $$(python3 -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*project["dependencies"], *project["optional-dependencies"]["test"])')
+	python3 -m pip install -q --disable-pip-version-check --root-user-action=ignore --break-system-packages $$(python3 -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; print(*project["dependencies"], *project["optional-dependencies"]["test"])')
 
 netlists: $(NETLISTS)
 
