@@ -25,7 +25,7 @@ CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
 RECORDS := dr1 dr2 dr3 dr4 dr7 l2 bound clamp_release
 ATTEMPTS := ps_attempt_1 ps_attempt_2 ps_attempt_3
 
-.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current
+.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current pad_load
 
 all: netlists layout extracted
 
@@ -335,6 +335,10 @@ antenna: $(CORE)
 routes: $(CORE)
 	python3 -m crowbar_pad.current_check $(CORE) --paths layout/stress_paths.toml --markdown build/routes.md
 	python3 -m crowbar_pad.route_table build/routes.md doc/datasheet.md
+
+# pad-load table of the datasheet, by net and by coupling rule, run outside CI
+pad_load: extracted
+	python3 -m crowbar_pad.pad_load --merged $(MERGED) --gds $(CORE) --config $(CONFIG) --out build/pad_load doc/datasheet.md
 
 # The via limit of the current rule, measured on the kit's analog IO pad
 # cell. The kit cell misses the rule at Metal2, TopVia1 and TopVia2, so the

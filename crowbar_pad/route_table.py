@@ -1,9 +1,10 @@
 # Route table of the datasheet
 
 import argparse
-import re
 import sys
 from pathlib import Path
+
+from crowbar_pad import markers
 
 START = "<!-- route table: written by make routes from the GDS current check -->"
 END = "<!-- end of route table -->"
@@ -11,10 +12,7 @@ END = "<!-- end of route table -->"
 
 def insert(text, table):
     """The document with the block between the markers replaced by the table."""
-    pattern = re.compile(re.escape(START) + r"\n.*?" + re.escape(END), re.S)
-    if len(pattern.findall(text)) != 1:
-        raise ValueError("the document must hold exactly one route table block between its markers")
-    return pattern.sub(lambda _: f"{START}\n{table.rstrip()}\n{END}", text)
+    return markers.insert(text, START, END, table, "route table")
 
 
 def main():

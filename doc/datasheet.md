@@ -90,6 +90,68 @@ Three rows judge the model against the extracted macro at every corner. The lock
 
 These figures come from `make model` (`runs/model.txt`), one `signoff sim signoff/crowbar_pad.toml model model_leakage --corner C` run a corner on the extracted core. The tests in `tests/test_model_discrimination.py` fit the model to block runs recorded at tt, ss_cold and ff_hot and check that each of four wrong laws fails one of these rows: the string diodes' bias read with the wrong sign, Dp2 and Dp3 doubled, Dn's depletion part doubled and the well junctions doubled. All four are caught at all three corners. Five smaller faults pass all three rows and are listed there as misses, among them a 1.44 times larger series resistance of Dn and a channel conductance doubled.
 
+### Pad load
+
+The extracted core loads the pad with more than its devices, because the metal of PAD and of the well nets W1 and W2 couples to its neighbours. The tables below split the extracted pad capacitance at ss_hot by net and by Magic's coupling rules, so that you can see which coupling to attack and which layer pair carries it. Run `make pad_load` after a change to the layout to rewrite them.
+
+<!-- pad-load table: written by make pad_load from the extracted core -->
+Made by `make pad_load` from build/merged/crowbar_pad_core.spice and crowbar_pad_core.gds, on the extracted core with the rf testbench at ss_hot, which ngspice runs on copies of the netlist.
+
+Each figure is pad_cap_max_ff of the rf testbench at ss_hot with some coupling capacitors removed from a copy of the merged netlist. A coupling's cost is the drop when it alone is removed, so the costs do not add up exactly to the difference between the devices and the whole core (27.94 fF against 26.70 fF).
+
+| Load | In the netlist (fF) | On the pad (fF) |
+|---|---|---|
+| the devices alone, every coupling on PAD, W1 and W2 removed | | 43.27 |
+| PAD to VSS (Cw6) | 15.69 | 15.69 |
+| PAD to W1 (Cw7) | 21.10 | 7.24 |
+| W1 to W2 (Cw20) | 21.22 | 1.84 |
+| W1 to VDD (Cw10) | 6.70 | 1.42 |
+| W2 to VDD (Cw11) | 24.09 | 0.92 |
+| PAD to VDD (Cw5) | 0.48 | 0.48 |
+| PAD to W2 (Cw8) | 0.53 | 0.36 |
+| the extracted core | | 69.97 |
+
+The rule table comes from Magic's extraction of the core's GDS with a copy of the kit's extraction rules in which one of its 66 coupling rules is set to zero, either the sidewall rule of one layer or the overlap and side-overlap rules of one layer pair. The area and perimeter rules are never changed, because Magic's fringe rules use them. Each cell is the drop of one coupling, shown from 0.2 fF on. These drops are leave-one-out as well, and the last two rows compare their sum with each coupling. The last column weights the drops with each coupling's cost on the pad per fF from the table above, which is an estimate and not a run.
+
+| Rule at zero | PAD to VSS | PAD to W1 | W1 to W2 | W1 to VDD | W2 to VDD | On the pad, estimated (fF) |
+|---|---|---|---|---|---|---|
+| TopMetal1 sidewall | 3.68 | 1.10 | 1.10 | 3.78 | 1.69 | 5.13 |
+| Metal1 sidewall | 2.07 | 0.88 | 0.88 |  | 0.88 | 2.49 |
+| Metal1 over poly | 0.32 | 1.96 | 1.96 |  | 1.97 | 1.24 |
+| Metal2 sidewall | 0.55 | 1.22 | 1.54 | 0.24 | 2.14 | 1.24 |
+| TopMetal1 over poly |  | 2.31 | 2.28 |  | 2.29 | 1.14 |
+| Metal5 sidewall | 0.98 |  |  | 0.46 |  | 1.11 |
+| TopMetal1 over Metal2 | 0.21 | 1.68 | 1.65 |  | 2.14 | 1.10 |
+| TopMetal1 over Metal1 | 0.51 | 0.35 | 0.35 |  | 0.35 | 0.88 |
+| TopMetal1 over Metal3 | 0.76 |  |  | 0.23 |  | 0.83 |
+| Metal5 over Metal3 | 0.72 |  |  |  |  | 0.74 |
+| Metal5 over n-well |  | 1.35 | 1.33 |  | 1.38 | 0.71 |
+| Metal5 over Metal1 | 0.37 | 0.49 | 0.48 |  | 0.50 | 0.69 |
+| Metal5 over poly |  | 1.12 | 1.07 |  | 1.13 | 0.64 |
+| Metal2 over poly |  | 1.00 | 1.00 |  | 1.05 | 0.63 |
+| Metal3 sidewall | 0.52 |  |  | 0.23 |  | 0.58 |
+| Metal5 over Metal2 | 0.24 | 0.65 | 0.63 |  | 0.87 | 0.57 |
+| Metal3 over poly |  | 0.79 | 0.79 |  | 0.86 | 0.47 |
+| Metal3 over n-well |  | 0.85 | 0.86 |  | 0.92 | 0.43 |
+| Metal1 over thick-oxide diffusion | 0.20 | 0.42 | 0.42 |  | 0.42 | 0.40 |
+| TopMetal2 over TopMetal1 | 0.37 |  |  |  |  | 0.40 |
+| TopMetal1 over Metal5 | 0.28 |  |  | 0.31 |  | 0.39 |
+| Metal2 over n-well |  | 0.71 | 0.83 |  | 1.00 | 0.37 |
+| Metal4 over n-well |  | 0.66 | 0.66 |  | 0.71 | 0.35 |
+| Metal4 over poly |  | 0.59 | 0.59 |  | 0.66 | 0.35 |
+| Metal2 over thick-oxide diffusion |  | 0.39 | 0.39 |  | 0.40 | 0.30 |
+| TopMetal1 over Metal4 |  |  |  | 0.31 |  | 0.28 |
+| Metal3 over Metal1 |  | 0.26 | 0.26 |  | 0.27 | 0.24 |
+| Metal4 sidewall |  |  |  | 0.29 |  | 0.24 |
+| TopMetal1 over n-well |  | 0.24 | 0.24 |  | 0.25 | 0.22 |
+| Metal4 over Metal1 |  | 0.21 | 0.21 |  | 0.23 | 0.21 |
+| Metal5 over thick-oxide diffusion |  | 0.28 | 0.27 |  | 0.28 | 0.16 |
+| Metal4 over Metal2 |  | 0.29 | 0.29 |  | 0.40 | 0.15 |
+| Metal3 over Metal2 |  | 0.22 | 0.22 |  | 0.30 | 0.11 |
+| all 66 rules, summed | 13.62 | 21.10 | 21.22 | 6.70 | 24.09 | |
+| the coupling in the netlist | 15.69 | 21.10 | 21.22 | 6.70 | 24.09 | |
+<!-- end of pad-load table -->
+
 ## Leakage
 
 ![leakage against temperature](leakage_temperature.png)
