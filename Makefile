@@ -25,7 +25,7 @@ CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
 RECORDS := dr1 dr2 dr3 dr4 dr7 l2 bound clamp_release
 ATTEMPTS := ps_attempt_1 ps_attempt_2 ps_attempt_3
 
-.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current pad_load
+.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current pad_load stress_step
 
 all: netlists layout extracted
 
@@ -325,6 +325,25 @@ $(ATTEMPTS): ps_attempt_%:
 	  grep -q "^$$run" runs/ps_attempt_$*.txt || { cat runs/ps_attempt_$*.txt; echo "ps_attempt_$*: no figures for $$run"; exit 1; }; \
 	done
 	@cat runs/ps_attempt_$*.txt
+
+# The positive-to-VSS stress run at the bench's largest time step and at a
+# quarter of it, at ff_hot and at tt with its mismatch samples
+STEP_CORNERS := ff_hot tt
+STEP_SAMPLES_ff_hot := --samples 0
+STEP_SAMPLES_tt :=
+STEP_SETTINGS := 20p,5p
+
+stress_step: netlists extracted
+	@mkdir -p runs build/sweeps
+	@start=$$SECONDS; \
+	$(foreach corner,$(STEP_CORNERS), \
+	  echo "running stress_ps at $(corner) with max_step $(STEP_SETTINGS)"; \
+	  rm -rf build/sweeps/stress_step_$(corner); \
+	  signoff sim $(CONFIG) stress_ps --corner $(corner) $(STEP_SAMPLES_$(corner)) -j $(SWEEP_JOBS) \
+	    --at max_step=$(STEP_SETTINGS) --out build/sweeps/stress_step_$(corner) >build/sweeps/stress_step_$(corner).log 2>&1 \
+	    || echo "signoff sim at $(corner) exited with $$?, a missed row or a failed run";) \
+	python3 -m crowbar_pad.records step runs/stress_step.txt $(STEP_CORNERS:%=build/sweeps/stress_step_%) || exit 1; \
+	echo "The runs took $$((SECONDS - start)) s." | tee -a runs/stress_step.txt
 
 # The kit's antenna deck on the core, which signoff does not run on a
 # configuration of kind analog

@@ -26,9 +26,14 @@ xpa padrain vdd 0 0 pa_cascode
 * temperature for the thermal voltage
 btemp celsius 0 v=temper
 
+* Largest time step, 20 ps by default as the tran step. make stress_step
+* runs the bench at a quarter of it to show the figures do not depend on it.
+.param max_step=20p
+.csparam max_step={max_step}
+
 .control
 save v(pad) v(vdd) v(xdut.gate) v(xdut.w1) i(vipad) i(vidd) i(vivss) i(vipa) v(celsius)
-tran 20p 150n
+tran 20p 150n 0 $&max_step
 
 * preset the measures
 let pad_max = 1e30
@@ -146,5 +151,7 @@ echo "well_peak_v = $&well_max"
 echo "imax_drop_v = $&imax_drop_v"
 let time_points = length(time)
 echo "time_points = $&time_points"
+let max_step_ps = max_step * 1e12
+echo "max_step_ps = $&max_step_ps"
 .endc
 .end

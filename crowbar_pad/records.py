@@ -376,6 +376,92 @@ def command_compare(arguments):
     return 0
 
 
+STEP_FIGURES = ["pad_peak_v", "gate_hold_ratio"]
+
+
+def _seconds_of(value):
+    """A time step as ngspice writes it (20p, 5e-12) in seconds."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    text = value.strip().lower()
+    try:
+        if text and text[-1] in scale:
+            return float(text[:-1]) * scale[text[-1]]
+        return float(text)
+    except ValueError:
+        raise RecordError(f"max_step '{value}' is not a time") from None
+
+
+def step_pairs(runs, limit_pct):
+    """Each corner's figures at the largest and the smallest step, and whether they agree."""
+    by_corner = {}
+    for run in runs:
+        by_corner.setdefault(run["corner"], []).append(run)
+    pairs = []
+    for corner, found in sorted(by_corner.items()):
+        steps = sorted(found, key=lambda run: run["step"])
+        if len(steps) < 2:
+            raise RecordError(f"{corner}: ran at one time step only, nothing to compare")
+        fine, coarse = steps[0], steps[-1]
+        pair = {"corner": corner, "coarse": coarse, "fine": fine, "deviation_pct": {}, "agree": None}
+        if not coarse["failure"] and not fine["failure"]:
+            for name in STEP_FIGURES:
+                reference = fine["figures"][name]
+                pair["deviation_pct"][name] = 100.0 * abs(coarse["figures"][name] - reference) / abs(reference)
+            pair["agree"] = max(pair["deviation_pct"].values()) <= limit_pct
+        pairs.append(pair)
+    return pairs
+
+
+def command_step(arguments):
+    wanted = STEP_FIGURES + ["time_points"]
+    runs = []
+    for folder in _run_folders(arguments.outs, "stress_ps"):
+        run = read_run(folder, wanted)
+        if "max_step" not in run["parameters"]:
+            raise RecordError(f"{folder}: run.sp sets no max_step")
+        run["step"] = _seconds_of(run["parameters"]["max_step"])
+        runs.append(run)
+    pairs = step_pairs(runs, arguments.limit_pct)
+
+    lines = ["Positive-to-VSS stress (bench stress_ps) on the extracted core at the bench's largest time step and at",
+             "a quarter of it. Made by make stress_step with signoff sim signoff/crowbar_pad.toml stress_ps",
+             f"--at max_step=..., read by python3 -m crowbar_pad.records step. Agreement is judged within "
+             f"{arguments.limit_pct:g}% of the finer step's figure.",
+             "",
+             f"{'run':<14}{'step ps':>8}{'pad_peak_v':>12}{'gate_hold':>11}{'time points':>13}{'seconds':>9}  verdict"]
+    for pair in pairs:
+        for which in ("coarse", "fine"):
+            run = pair[which]
+            figures = run["figures"]
+            if run["failure"]:
+                cells = f"{'':>12}{'':>11}{'':>13}{run['seconds']:>9}  failed: {run['failure']}"
+            else:
+                cells = (f"{figures['pad_peak_v']:>12.4f}{figures['gate_hold_ratio']:>11.5f}"
+                         f"{figures['time_points']:>13.0f}{run['seconds']:>9}")
+                if which == "fine":
+                    if pair["agree"] is None:
+                        cells += "  not compared, a run failed"
+                    else:
+                        spread = ", ".join(f"{name} {value:.2f}%" for name, value in pair["deviation_pct"].items())
+                        cells += f"  {'agree' if pair['agree'] else 'differ'} ({spread})"
+            lines.append(f"{pair['corner']:<14}{run['step'] * 1e12:>8.3g}{cells}")
+    undecided = [pair["corner"] for pair in pairs if pair["agree"] is None]
+    differ = [pair["corner"] for pair in pairs if pair["agree"] is False]
+    lines.append("")
+    if undecided:
+        lines.append(f"Not decided at {', '.join(undecided)}, where a run failed.")
+    if differ:
+        lines.append(f"The figures depend on the step at {', '.join(differ)}.")
+    if not undecided and not differ:
+        lines.append(f"Every run's figures agree within {arguments.limit_pct:g}% at the two steps.")
+
+    output = Path(arguments.output)
+    output.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"records: wrote {output}")
+    return 1 if undecided else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m crowbar_pad.records",
                                      description="Collect sweep runs and waveforms into small CSV records.")
@@ -410,6 +496,12 @@ def main(argv=None):
     compare.add_argument("--tlp-corners", default="tt,ss_hot")
     compare.add_argument("--runs", default="runs")
     compare.set_defaults(run=command_compare)
+
+    step = commands.add_parser("step", help="the stress run at two time steps")
+    step.add_argument("output")
+    step.add_argument("outs", nargs="+", help="signoff sim --out folders of bench stress_ps")
+    step.add_argument("--limit-pct", type=float, default=2.0)
+    step.set_defaults(run=command_step)
 
     arguments = parser.parse_args(argv)
     try:
