@@ -53,16 +53,20 @@ lassign $dn_k_bus dn_k_x1 dn_k_y1 dn_k_x2 dn_k_y2
 lassign $dn_a_strap dn_a_x1 dn_a_y1 dn_a_x2 dn_a_y2
 
 # pad: TopMetal2 pin over one TopMetal1 plate that holds Dp1's A bus and
-# Dn's K bus, joined by a TopVia2 array on the plate's full area
+# Dn's K bus, joined by a TopVia2 array of four rows of 12
+# The plate starts 5 um right of the VSS link to keep its sidewall load
+# low, and the array stops short of its left end, where the collector
+# labels sit on TopMetal1 alone.
 set plate_bottom [expr {$row + 25.29}]
 set plate_top [flipped $dn_k_y1 $dn_height $dn_y]
-# The collector labels sit on the plate's left end, off the TopVia2 array,
-# so that the check reads them on TopMetal1 below the array.
-rect m6 1.0 $plate_bottom 28.6 $plate_top
-stack 6 7 3.0 $plate_bottom 28.6 $plate_top
-pin PAD m7 3.0 $plate_bottom 28.6 $plate_top
-mark dp1_a m6 1.5 [expr {$plate_bottom + 1.0}] 2.5 [expr {$plate_bottom + 1.2}]
-mark dn_k m6 1.5 [expr {$plate_top - 1.2}] 2.5 [expr {$plate_top - 1.0}]
+set plate_x1 3.0
+set plate_x2 28.6
+set array_x1 [expr {$plate_x2 - [via_span 6 12] - 0.04}]
+rect m6 $plate_x1 $plate_bottom $plate_x2 $plate_top
+stack 6 7 $array_x1 $plate_bottom $plate_x2 $plate_top
+pin PAD m7 $array_x1 $plate_bottom $plate_x2 $plate_top
+mark dp1_a m6 3.6 [expr {$plate_bottom + 1.0}] 4.6 [expr {$plate_bottom + 1.2}]
+mark dn_k m6 3.6 [expr {$plate_top - 1.2}] 4.6 [expr {$plate_top - 1.0}]
 
 # W1: Dp1's K strap to Dp2's A bus, a TopMetal1 bridge below the row
 rect m6 1.34 [expr {$row - 1.0}] [expr {$diode_pitch + 26.74}] [expr {$row + 2.3}]
@@ -94,10 +98,15 @@ mark clamp_drain_lower m4 44.0 2.3 46.0 2.7
 # and Dn's A strap, and the trigger's VSS on Metal5 from the lower source bus
 set dn_strap_bottom [flipped $dn_a_y2 $dn_height $dn_y]
 set dn_strap_top [flipped $dn_a_y1 $dn_height $dn_y]
-rect m6 -4.64 6.07 -0.64 $dn_strap_top
+rect m6 -4.64 6.07 -0.64 50.0
 rect m6 -0.64 6.07 1.0 10.5
 rect m6 -0.64 23.38 1.0 27.81
-rect m6 -0.64 $dn_strap_bottom $dn_a_x1 $dn_strap_top
+
+# Run the link to Dn's strap up the strip's outer edge at the width the
+# rule asks for, which keeps it far from the pad plate.
+set link_x2 [expr {-4.64 + $stress_current*$top_metal1_width_per_ampere}]
+rect m6 -4.64 50.0 $link_x2 $dn_strap_top
+rect m6 $link_x2 $dn_strap_bottom $dn_a_x1 $dn_strap_top
 rect m5 87.0 6.5 98.0 9.5
 pin VSS m6 -4.64 40.0 -0.64 50.0
 set dn_a_row [flipped $dn_a_row $dn_height $dn_y]
@@ -109,11 +118,15 @@ mark clamp_source_lower m4 44.0 7.8 46.0 8.2
 rect m1 -4.3 45.0 0.35 47.0
 stack 1 6 -4.3 45.0 -1.0 47.0
 
-# Tie Dn's collector ring to VDD on Metal2 above the row. The ring's right
-# side is 29.51 to 30.21 um across Dn.
-rect m2 29.6 [expr {$row_top + 0.5}] 30.1 [expr {$dn_y + 2.0}]
-rect via1 29.65 [expr {$dn_y + 1.2}] 30.05 [expr {$dn_y + 1.8}]
-rect m2 29.6 [expr {$row_top + 0.5}] 94.7 [expr {$row_top + 1.2}]
+# Tie Dn's collector ring to VDD on Metal2 from the ring's far corner,
+# which keeps the tie away from the pad plate and the W2 bridge, and
+# bring it down to the VDD strip right of the string.
+lassign $dn_ring dn_ring_x1 dn_ring_y1 dn_ring_x2 dn_ring_y2
+set tie_x [expr {$dn_ring_x2 - 0.35}]
+set tie_y [expr {[flipped $dn_ring_y1 $dn_height $dn_y] - 0.65}]
+rect via1 [expr {$tie_x - 0.2}] $tie_y [expr {$tie_x + 0.2}] [expr {$tie_y + 0.6}]
+rect m2 [expr {$tie_x - 0.25}] [expr {$tie_y - 0.05}] 92.0 [expr {$tie_y + 0.65}]
+rect m2 91.3 [expr {$row_top + 0.5}] 92.0 [expr {$tie_y + 0.65}]
 stack 2 6 91.3 [expr {$row_top + 0.5}] 94.7 [expr {$row_top + 1.9}]
 
 # GATE: the trigger's output strip to both gate plates of the clamp, which

@@ -71,10 +71,14 @@ set well_y1 [expr {$guard_y1 - $nwell_tie_enclosure}]
 set well_y2 [expr {$guard_y2 + $nwell_tie_enclosure}]
 
 # size the A strap below the K bus
+# The strap sits 5 um below the bus, past the collector ring, because at
+# the TopMetal1 space the two face each other along the whole row and that
+# sidewall is the largest share of the pad's load to VSS.
+set strap_gap 5.0
 set strap_rows [expr {int(ceil(double($cuts_needed) / [cuts_along 5 [expr {$frame_x2 - $frame_x1 - 2*$stack_margin}]]))}]
 set strap_width [expr {max($stress_current*$top_metal1_width_per_ampere, \
     [via_span 5 $strap_rows] + 2*$top_margin)}]
-set strap_y2 [expr {$bus_y1 - $top_metal1_space}]
+set strap_y2 [expr {$bus_y1 - $strap_gap}]
 set strap_y1 [expr {$strap_y2 - $strap_width}]
 
 # lay the cell out from its lower-left corner
@@ -119,30 +123,40 @@ foreach x [list [expr {$frame_x1 + $inset}] [expr {$frame_x2 - $inset - $contact
         [expr {$frame_y2 - $tap_width + $inset - $contact_space}]
 }
 
-# join the sources to the band and lift it to the A strap
-# The via rows sit along the band's far edge, because the band's upper
-# metals add pad capacitance near the K bar. Metal5 reaches down to the
-# strap's TopVia1.
+# join the sources and gates to the band
+# The band's Metal1 stops at the poly contacts' lower edge and reaches up
+# only under each island's gates and source, which keeps it off the drain
+# landings.
 foreach x $sources {
     rect hvndc [expr {$x - $contact_size/2.0}] $inset [expr {$x + $contact_size/2.0}] [expr {$finger_width - $inset}]
     rect m1 [expr {$x - $contact_size/2.0}] $poly_contact_top [expr {$x + $contact_size/2.0}] [expr {$finger_width - $inset}]
 }
-rect m1 $frame_x1 $frame_y1 $frame_x2 $poly_contact_top
+rect m1 $frame_x1 $frame_y1 $frame_x2 $poly_contact_bottom
+foreach {left right} $gates {
+    rect m1 [expr {$left + $poly_contact_enclosure}] $poly_contact_bottom \
+        [expr {$right + $length - $poly_contact_enclosure}] $poly_contact_top
+}
+
+# lift the band to the A strap
+# Only Metal2 leaves the band's far edge, and the stack to TopMetal1 stands
+# under the strap, so that no A metal above Metal2 runs beside the K bar.
 set band_rows [expr {max(2, int(ceil(double($cuts_needed) / [cuts_along 1 [expr {$frame_x2 - $frame_x1 - 2*$stack_margin}]])))}]
 set band_via_y2 [expr {$frame_y1 + $stack_margin + [via_span 1 $band_rows]}]
-stack 1 5 [expr {$frame_x1 + $stack_margin}] [expr {$frame_y1 + $stack_margin}] [expr {$frame_x2 - $stack_margin}] $band_via_y2
-stack 5 6 [expr {$frame_x1 + $stack_margin}] [expr {$strap_y1 + $top_margin}] \
+stack 1 2 [expr {$frame_x1 + $stack_margin}] [expr {$frame_y1 + $stack_margin}] [expr {$frame_x2 - $stack_margin}] $band_via_y2
+stack 2 6 [expr {$frame_x1 + $stack_margin}] [expr {$strap_y1 + $top_margin}] \
     [expr {$frame_x2 - $stack_margin}] [expr {$strap_y2 - $top_margin}]
-rect m5 $frame_x1 [expr {$strap_y1 + $top_margin - $stack_margin}] $frame_x2 [expr {$band_via_y2 + $stack_margin}]
+rect m2 $frame_x1 [expr {$strap_y1 + $top_margin - $stack_margin}] $frame_x2 [expr {$band_via_y2 + $stack_margin}]
 
 # strap the frame's top and sides down to the band
+# Metal1 alone, because upper metal here would sit beside the K bus and
+# drain stacks, and the band's Via1 rows must stay the only group that
+# feeds the Metal2 sheet.
 set side_x1 [expr {$frame_x1 - $strap_reach}]
 set side_x2 [expr {$frame_x2 + $strap_reach}]
 set top_y2 [expr {$frame_y2 + $strap_reach}]
-stack 1 3 [expr {$side_x1 + $stack_margin}] [expr {$frame_y2 - $tap_width + $stack_margin}] [expr {$side_x2 - $stack_margin}] [expr {$top_y2 - $stack_margin}]
+rect m1 $side_x1 [expr {$frame_y2 - $tap_width}] $side_x2 $top_y2
 foreach {x1 x2} [list $side_x1 [expr {$frame_x1 + $tap_width}] [expr {$frame_x2 - $tap_width}] $side_x2] {
-    foreach metal {m1 m2 m3} {rect $metal $x1 $frame_y1 $x2 $top_y2}
-    stack 1 3 [expr {$x1 + $stack_margin}] [expr {$band_top + $stack_margin}] [expr {$x2 - $stack_margin}] [expr {$frame_y2 - $tap_width - 2*$stack_margin}]
+    rect m1 $x1 $frame_y1 $x2 $top_y2
 }
 
 # lift each drain to the K bar and bus
@@ -188,6 +202,7 @@ puts $handle "# diode_n buses in its own coordinates (um), written by layout/dio
 puts $handle "set dn_height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]"
 puts $handle "set dn_k_bus {[cell_box $bus_x1 $bus_y1 $bus_x2 $bus_y2]}"
 puts $handle "set dn_a_strap {[cell_box $strap_x1 $strap_y1 $strap_x2 $strap_y2]}"
+puts $handle "set dn_ring {[cell_box $guard_x1 $guard_y1 $guard_x2 $guard_y2]}"
 puts $handle "set dn_a_row [expr {($frame_y1 + $stack_margin + $band_via_y2)/2.0 + $origin_y}]"
 close $handle
 select clear
