@@ -54,9 +54,9 @@ lassign $dn_a_strap dn_a_x1 dn_a_y1 dn_a_x2 dn_a_y2
 
 # pad: TopMetal2 pin over one TopMetal1 plate that holds Dp1's A bus and
 # Dn's K bus, joined by a TopVia2 array of four rows of 12
-# The plate starts 5 um right of the VSS link to keep its sidewall load
-# low, and the array stops short of its left end, where the collector
-# labels sit on TopMetal1 alone.
+# The plate starts more than 5 um right of the VSS link to keep its
+# sidewall load low. The array stops short of the plate's left end, where
+# the collector labels sit on TopMetal1 alone.
 set plate_bottom [expr {$row + 25.29}]
 set plate_top [flipped $dn_k_y1 $dn_height $dn_y]
 set plate_x1 3.0
@@ -101,18 +101,18 @@ set dn_strap_top [flipped $dn_a_y1 $dn_height $dn_y]
 rect m6 -4.64 6.07 -0.64 50.0
 rect m6 -0.64 6.07 1.0 10.5
 rect m6 -0.64 23.38 1.0 27.81
+rect m5 87.0 6.5 98.0 9.5
+pin VSS m6 -4.64 40.0 -0.64 50.0
+mark clamp_source_upper m4 44.0 25.7 46.0 26.1
+mark clamp_source_lower m4 44.0 7.8 46.0 8.2
 
-# Run the link to Dn's strap up the strip's outer edge at the width the
-# rule asks for, which keeps it far from the pad plate.
+# Run the link to Dn's A strap up the strip's outer edge, only as wide as
+# the rule asks, which keeps it more than 5 um from the pad plate.
 set link_x2 [expr {-4.64 + $stress_current*$top_metal1_width_per_ampere}]
 rect m6 -4.64 50.0 $link_x2 $dn_strap_top
 rect m6 $link_x2 $dn_strap_bottom $dn_a_x1 $dn_strap_top
-rect m5 87.0 6.5 98.0 9.5
-pin VSS m6 -4.64 40.0 -0.64 50.0
 set dn_a_row [flipped $dn_a_row $dn_height $dn_y]
 mark dn_a m1 14.0 [expr {$dn_a_row - 0.1}] 16.0 [expr {$dn_a_row + 0.1}]
-mark clamp_source_upper m4 44.0 25.7 46.0 26.1
-mark clamp_source_lower m4 44.0 7.8 46.0 8.2
 
 # tie the string's substrate rings to VSS at Dp1's left side
 rect m1 -4.3 45.0 0.35 47.0

@@ -61,6 +61,7 @@ set frame_y2 [expr {$finger_width + $top_gap + $tap_width}]
 set guard_width 0.70
 set collector_gap [expr {$nwell_to_thick_substrate_tie + $nwell_tie_enclosure}]
 set strap_reach [expr {$collector_gap - $metal1_wide_space}]
+set band_y1 [expr {$frame_y1 - $strap_reach}]
 set guard_x1 [expr {$frame_x1 - $collector_gap - $guard_width}]
 set guard_x2 [expr {$frame_x2 + $collector_gap + $guard_width}]
 set guard_y1 [expr {$frame_y1 - $collector_gap - $guard_width}]
@@ -131,18 +132,19 @@ foreach x $sources {
     rect hvndc [expr {$x - $contact_size/2.0}] $inset [expr {$x + $contact_size/2.0}] [expr {$finger_width - $inset}]
     rect m1 [expr {$x - $contact_size/2.0}] $poly_contact_top [expr {$x + $contact_size/2.0}] [expr {$finger_width - $inset}]
 }
-rect m1 $frame_x1 $frame_y1 $frame_x2 $poly_contact_bottom
+rect m1 $frame_x1 $band_y1 $frame_x2 $poly_contact_bottom
 foreach {left right} $gates {
     rect m1 [expr {$left + $poly_contact_enclosure}] $poly_contact_bottom \
         [expr {$right + $length - $poly_contact_enclosure}] $poly_contact_top
 }
 
 # lift the band to the A strap
-# Only Metal2 leaves the band's far edge, and the stack to TopMetal1 stands
-# under the strap, so that no A metal above Metal2 runs beside the K bar.
+# The band's Metal1 reaches out over the collector gap, where its Via1
+# rows lie. Only Metal2 leaves them, and the stack to TopMetal1 stands
+# under the strap, so that no A metal above Metal1 comes near the K bus.
 set band_rows [expr {max(2, int(ceil(double($cuts_needed) / [cuts_along 1 [expr {$frame_x2 - $frame_x1 - 2*$stack_margin}]])))}]
-set band_via_y2 [expr {$frame_y1 + $stack_margin + [via_span 1 $band_rows]}]
-stack 1 2 [expr {$frame_x1 + $stack_margin}] [expr {$frame_y1 + $stack_margin}] [expr {$frame_x2 - $stack_margin}] $band_via_y2
+set band_via_y2 [expr {$band_y1 + $stack_margin + [via_span 1 $band_rows]}]
+stack 1 2 [expr {$frame_x1 + $stack_margin}] [expr {$band_y1 + $stack_margin}] [expr {$frame_x2 - $stack_margin}] $band_via_y2
 stack 2 6 [expr {$frame_x1 + $stack_margin}] [expr {$strap_y1 + $top_margin}] \
     [expr {$frame_x2 - $stack_margin}] [expr {$strap_y2 - $top_margin}]
 rect m2 $frame_x1 [expr {$strap_y1 + $top_margin - $stack_margin}] $frame_x2 [expr {$band_via_y2 + $stack_margin}]
@@ -203,7 +205,7 @@ puts $handle "set dn_height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]"
 puts $handle "set dn_k_bus {[cell_box $bus_x1 $bus_y1 $bus_x2 $bus_y2]}"
 puts $handle "set dn_a_strap {[cell_box $strap_x1 $strap_y1 $strap_x2 $strap_y2]}"
 puts $handle "set dn_ring {[cell_box $guard_x1 $guard_y1 $guard_x2 $guard_y2]}"
-puts $handle "set dn_a_row [expr {($frame_y1 + $stack_margin + $band_via_y2)/2.0 + $origin_y}]"
+puts $handle "set dn_a_row [expr {($band_y1 + $stack_margin + $band_via_y2)/2.0 + $origin_y}]"
 close $handle
 select clear
 
