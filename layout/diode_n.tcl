@@ -72,10 +72,10 @@ set well_y1 [expr {$guard_y1 - $nwell_tie_enclosure}]
 set well_y2 [expr {$guard_y2 + $nwell_tie_enclosure}]
 
 # size the A strap below the K bus
-# The strap sits 5 um below the bus, past the collector ring, because at
-# the TopMetal1 space the two face each other along the whole row and that
-# sidewall is the largest share of the pad's load to VSS.
-set strap_gap 5.0
+# The strap sits 7 um below the bus, past the collector ring. At the
+# TopMetal1 space the two would face each other along the whole row, and
+# that sidewall loads the pad.
+set strap_gap 7.0
 set strap_rows [expr {int(ceil(double($cuts_needed) / [cuts_along 5 [expr {$frame_x2 - $frame_x1 - 2*$stack_margin}]]))}]
 set strap_width [expr {max($stress_current*$top_metal1_width_per_ampere, \
     [via_span 5 $strap_rows] + 2*$top_margin)}]
