@@ -86,7 +86,7 @@ Every route and via that a stress mode's whole current crosses is drawn for 1 A 
 
 One Magic Tcl script a cell draws the layout (`layout/`), and `layout/crowbar_pad_core.tcl` places the four leaves and routes the core. Each leaf script reads its device sizes from its schematic, the rule values live in `layout/rules.tcl` and the shared shapes in `layout/shapes.tcl`. The core is 185 by 83 um (15,335 um2), with its ports PAD (TopMetal2), VDD and VSS (TopMetal1), W1 and W2 (TopMetal1) and GATE (Metal5) labelled in the top cell, beside the labels that name the ends of the stress paths.
 
-The string diodes sit in a row above the clamp, with Dp2 flipped so that TopMetal1 bridges join each cathode strap to the next anode bus. Each string well has n-tap stripes between its device columns and a p+ substrate ring tied to VSS. Dn sits above Dp1 in its p+ frame inside an n-well collector ring tied to VDD, and the pad pin lies on a TopMetal1 plate that holds Dp1's anode bus and Dn's cathode bus, joined to it by 52 TopVia2 cuts. The VDD strip runs on TopMetal1 right of the clamp and takes Dp3's cathode, both drain buses and the trigger, and the VSS strip runs on TopMetal1 left of the clamp and takes both source buses and Dn's anode. Each clamp bus carries Metal5 and TopMetal1 over its whole length, which takes a source bus from about 0.55 to 0.19 Ohm end to end (a hand estimate from the extraction deck's sheet resistances), so the far fingers keep their gate drive. The trigger's VSS joins the clamp's lower source bus on Metal5, and its detector node carries a kit `dpantenna` to VDD. Magic writes the rhigh without its nSD and EXTBlock markers, so `layout/gds_fix.py` adds them to the GDS.
+The string diodes sit in a row above the clamp, with Dp2 flipped so that TopMetal1 bridges join each cathode strap to the next anode bus. Each string well has n-tap stripes between its device columns and a p+ substrate ring tied to VSS. Dn sits above Dp1 in its p+ frame inside an n-well collector ring tied to VDD, and the pad pin lies on a TopMetal1 plate that holds Dp1's anode bus and Dn's cathode bus, joined to it by 48 TopVia2 cuts. The VDD strip runs on TopMetal1 right of the clamp and takes Dp3's cathode, both drain buses and the trigger, and the VSS strip runs on TopMetal1 left of the clamp and takes both source buses and Dn's anode. Each clamp bus carries Metal5 and TopMetal1 over its whole length, which takes a source bus from about 0.55 to 0.19 Ohm end to end (a hand estimate from the extraction deck's sheet resistances), so the far fingers keep their gate drive. The trigger's VSS joins the clamp's lower source bus on Metal5, and its detector node carries a kit `dpantenna` to VDD. Magic writes the rhigh without its nSD and EXTBlock markers, so `layout/gds_fix.py` adds them to the GDS.
 
 The core is extracted whole, with capacitance only, and judged on its own by `signoff/crowbar_pad_core.toml` (DRC, LVS, extraction and the pad capacitance at tt, ss_hot and ff_hot), which also checks each leaf. `signoff` runs no antenna rules there, so `make antenna` runs the kit's antenna deck on the core on one thread, and CI runs it. The locked rows in `signoff/crowbar_pad.toml` simulate Magic's netlist of the core with its parallel fingers merged (`make extracted`), because one PSP instance a finger made the stress runs too slow for CI. The merged netlist gave the same figures within 1 mV and 0.001 fF (`runs/stress_ps_extracted_time.txt`, on the earlier drawing). The extracted devices run with the kit's `pre_layout=0`, and Magic adds no gate-to-contact fringe back, so the extracted string diodes have less capacitance than the schematic's. A planted fault leaves out the TopVia2 array at the pad, and LVS catches it.
 

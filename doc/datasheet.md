@@ -234,8 +234,8 @@ Made by `python3 -m crowbar_pad.current_check` from crowbar_pad_core.gds and lay
 
 | Path | From | To | Current | Narrowest metal, needed | Fewest cuts, needed | Status |
 |---|---|---|---|---|---|---|
-| pad_dn | PAD | dn_k | 1 A | TopMetal1 8.11 um, 2.25 um | TopVia2 52, 48 | met |
-| pad_dp1 | PAD | dp1_a | 1 A | TopMetal1 8.11 um, 2.25 um | TopVia2 52, 48 | met |
+| pad_dn | PAD | dn_k | 1 A | TopMetal1 8.11 um, 2.25 um | TopVia2 48, 48 | met |
+| pad_dp1 | PAD | dp1_a | 1 A | TopMetal1 8.11 um, 2.25 um | TopVia2 48, 48 | met |
 | w1 | dp1_k | dp2_a | 1 A | TopMetal1 3.30 um, 2.25 um | TopVia1 64, 48 | met |
 | w2 | dp2_k | dp3_a | 1 A | TopMetal1 3.30 um, 2.25 um | TopVia1 64, 48 | met |
 | dp3_vdd | dp3_k | VDD | 1 A | TopMetal1 3.30 um, 2.25 um | TopVia1 64, 48 | met |
