@@ -64,16 +64,19 @@ pin PAD m7 3.0 $plate_bottom 28.6 $plate_top
 mark dp1_a m6 1.5 [expr {$plate_bottom + 1.0}] 2.5 [expr {$plate_bottom + 1.2}]
 mark dn_k m6 1.5 [expr {$plate_top - 1.2}] 2.5 [expr {$plate_top - 1.0}]
 
-# W1: Dp1's K strap to Dp2's A bus, a TopMetal1 bridge below the row
-rect m6 1.34 [expr {$row - 1.0}] [expr {$diode_pitch + 26.74}] [expr {$row + 2.3}]
-pin W1 m6 29.0 [expr {$row - 1.0}] 33.8 [expr {$row + 2.3}]
+# W1: Dp1's K strap to Dp2's A bus, a TopMetal1 bridge along the row's
+# bottom edge. It keeps to the strap's height, because the clamp's VDD bus
+# lies below it and W1's coupling to VDD loads the pad.
+rect m6 1.34 $row [expr {$diode_pitch + 26.74}] [expr {$row + 2.3}]
+pin W1 m6 29.0 $row 33.8 [expr {$row + 2.3}]
 mark dp1_k m1 14.0 [expr {$row + $k_band_row - 0.1}] 16.0 [expr {$row + $k_band_row + 0.1}]
 mark dp2_a m6 44.0 [expr {$row + 1.0}] 46.0 [expr {$row + 1.2}]
 
-# W2: Dp2's K strap to Dp3's A bus, a TopMetal1 bridge above the row
+# W2: Dp2's K strap to Dp3's A bus, a TopMetal1 bridge along the row's
+# top edge, kept to the strap's height away from the VDD tie above the row
 set row_top [expr {$row + $diode_height}]
-rect m6 [expr {$diode_pitch + 1.34}] [expr {$row_top - 2.3}] [expr {2*$diode_pitch + 26.74}] [expr {$row_top + 1.0}]
-pin W2 m6 59.4 [expr {$row_top - 2.3}] 64.1 [expr {$row_top + 1.0}]
+rect m6 [expr {$diode_pitch + 1.34}] [expr {$row_top - 2.3}] [expr {2*$diode_pitch + 26.74}] $row_top
+pin W2 m6 59.4 [expr {$row_top - 2.3}] 64.1 $row_top
 set dp2_k_row [flipped $k_band_row $diode_height $row]
 mark dp2_k m1 44.0 [expr {$dp2_k_row - 0.1}] 46.0 [expr {$dp2_k_row + 0.1}]
 mark dp3_a m6 74.0 [expr {$row_top - 1.7}] 76.0 [expr {$row_top - 1.5}]
@@ -81,7 +84,7 @@ mark dp3_a m6 74.0 [expr {$row_top - 1.7}] 76.0 [expr {$row_top - 1.5}]
 # VDD: a TopMetal1 strip right of the clamp that takes Dp3's K strap, both
 # drain buses of the clamp and the trigger's VDD column
 rect m6 91.0 0.0 95.0 [expr {$row_top + 2.2}]
-rect m6 [expr {2*$diode_pitch + 1.34}] [expr {$row - 1.0}] 95.0 [expr {$row + 2.3}]
+rect m6 [expr {2*$diode_pitch + 1.34}] $row 95.0 [expr {$row + 2.3}]
 rect m6 88.0 0.0 91.0 4.43
 rect m6 88.0 29.45 91.0 33.88
 rect m6 95.0 40.0 98.0 45.0

@@ -249,7 +249,7 @@ Made by `python3 -m crowbar_pad.current_check` from crowbar_pad_core.gds and lay
 - n+ on the net of dn_k (24 piece(s)): spacing to the nearest NWell 1.13 um
 <!-- end of route table -->
 
-Inside the cells, each anode and cathode drain is lifted by its own stack of 2 cuts at every level (12.5 mA a cut in the string diodes, 20.8 mA in Dn), and the column strips that collect them are 1.64 um or more of TopMetal1. These per-finger stacks are not paths of the check.
+Inside the cells, the two string-diode drains that face each other across a row gap share one stack of 3 cuts at every level (16.7 mA a cut), each of Dn's cathode drains is lifted by its own stack of 2 cuts (20.8 mA a cut), and the column strips that collect them are 1.64 um or more of TopMetal1. The cathode columns of a string diode carry Metal2 only over their lower part, where Metal1 alone would be narrower than the rule for the current collected above. These per-finger stacks are not paths of the check.
 
 ## Making the figures
 
