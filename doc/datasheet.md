@@ -236,9 +236,9 @@ Made by `python3 -m crowbar_pad.current_check` from crowbar_pad_core.gds and lay
 |---|---|---|---|---|---|---|
 | pad_dn | PAD | dn_k | 1 A | TopMetal1 8.11 um, 2.25 um | TopVia2 52, 48 | met |
 | pad_dp1 | PAD | dp1_a | 1 A | TopMetal1 8.11 um, 2.25 um | TopVia2 52, 48 | met |
-| w1 | dp1_k | dp2_a | 1 A | TopMetal1 3.30 um, 2.25 um | TopVia1 64, 48 | met |
-| w2 | dp2_k | dp3_a | 1 A | TopMetal1 3.30 um, 2.25 um | TopVia1 64, 48 | met |
-| dp3_vdd | dp3_k | VDD | 1 A | TopMetal1 3.30 um, 2.25 um | TopVia1 64, 48 | met |
+| w1 | dp1_k | dp2_a | 1 A | TopMetal1 2.30 um, 2.25 um | TopVia1 64, 48 | met |
+| w2 | dp2_k | dp3_a | 1 A | TopMetal1 2.30 um, 2.25 um | TopVia1 64, 48 | met |
+| dp3_vdd | dp3_k | VDD | 1 A | TopMetal1 2.30 um, 2.25 um | TopVia1 64, 48 | met |
 | vdd_drains | VDD | clamp_drain_upper+clamp_drain_lower | 1 A | TopMetal1 4.00 um, 2.25 um | TopVia1 412, 48 | met |
 | sources_vss | clamp_source_upper+clamp_source_lower | VSS | 1 A | TopMetal1 4.00 um, 2.25 um | TopVia1 412, 48 | met |
 | vss_dn | VSS | dn_a | 1 A | TopMetal1 2.30 um, 2.25 um | TopVia1 62, 48 | met |
