@@ -13,8 +13,8 @@ set fingers [expr {int([schematic_param $schematic ng])}]
 set finger_width [expr {[schematic_param $schematic w] / $fingers}]
 set copies [expr {int([schematic_param $schematic m])}]
 set copies_per_row 5
-if {$fingers != 2 || $copies % (2*$copies_per_row)} {
-    error "$schematic: the layout draws copies of 2 fingers in row pairs of $copies_per_row"
+if {$fingers != 2 || $copies % $copies_per_row} {
+    error "$schematic: the layout draws copies of 2 fingers in rows of $copies_per_row"
 }
 set rows [expr {$copies / $copies_per_row}]
 
@@ -56,35 +56,28 @@ set guard_x2 [expr {$well_x2 + $nwell_to_substrate_tie + $guard_width}]
 set guard_y1 [expr {$well_y1 - $nwell_to_substrate_tie - $guard_width}]
 set guard_y2 [expr {$well_y2 + $nwell_to_substrate_tie + $guard_width}]
 
-# size the A stacks, strips and bus
-# The two drains that face each other across a row gap share one stack,
-# which halves the stacks under the pad.
+# size the A strips and bus
 set drain_current [expr {$stress_current / $copies}]
 set drain_cuts [expr {int(ceil($drain_current/$via_cut_current - 1e-6))}]
-set pair_cuts [expr {int(ceil(2*$drain_current/$via_cut_current - 1e-6))}]
 set top_margin [expr {$top_via1_top_metal1_enclosure - $top_via1_cut_border}]
-set stack_half [expr {[via_span 5 $pair_cuts]/2.0 + $top_margin}]
+set stack_half [expr {[via_span 5 $drain_cuts]/2.0 + $top_margin}]
 set strip_half [expr {max($top_metal1_width, \
     $rows*$drain_current*$top_metal1_width_per_ampere)/2.0}]
 set bus_width [expr {$stress_current*$top_metal1_width_per_ampere}]
-set first_gap [expr {$finger_width + $thick_gate_space/2.0}]
-set strip_y1 [expr {$first_gap - $stack_half}]
+set strip_y1 [expr {$finger_width/2.0 - $stack_half}]
+set bus_y1 [expr {$array_top - $finger_width/2.0 + $stack_half}]
+set bus_y2 [expr {$bus_y1 + $bus_width}]
 
-# size the K strap
+# size the K strap below the A strips
 set cuts_needed [expr {int(ceil($stress_current/$via_cut_current - 1e-6))}]
 set strap_rows [expr {int(ceil(double($cuts_needed) / [cuts_along 5 [expr {$ring_x2 - $ring_x1 - 2*$stack_margin}]]))}]
 set strap_width [expr {max($bus_width, [via_span 5 $strap_rows] + 2*$top_margin)}]
+set strap_y2 [expr {$strip_y1 - $top_metal1_space}]
+set strap_y1 [expr {$strap_y2 - $strap_width}]
 
 # lay the cell out from its lower-left corner
-# The K strap is the cell's bottom edge and the A bus starts at 25.29 um,
-# because the core's bridges and pad plate land on them there.
-set cell_height 27.78
 set origin_x [expr {-$guard_x1}]
-set origin_y [expr {$cell_height - $guard_y2}]
-set strap_y1 [expr {-$origin_y}]
-set strap_y2 [expr {$strap_y1 + $strap_width}]
-set bus_y1 [expr {25.29 - $origin_y}]
-set bus_y2 [expr {$bus_y1 + $bus_width}]
+set origin_y [expr {-min($guard_y1, $strap_y1)}]
 
 # draw the n-well
 rect nwell $well_x1 $well_y1 $well_x2 $well_y2
@@ -179,20 +172,13 @@ stack 5 6 [expr {$ring_x1 + $stack_margin}] [expr {$strap_y1 + $top_margin}] \
     [expr {$ring_x2 - $stack_margin}] [expr {$strap_y2 - $top_margin}]
 rect m5 $ring_x1 [expr {$strap_y1 + $top_margin - $stack_margin}] $ring_x2 [expr {$band_via_y2 + $stack_margin}]
 
-# lift each pair of drains to the A strips and bus
-# Each drain's contacts sit at its end next to the gap, so that one short
-# Metal1 bar joins them under the shared stack.
-set contact_span [expr {$drain_cuts*$contact_size + ($drain_cuts - 1)*$contact_space}]
-set bar_half [expr {$via_size/2.0 + $via_metal1_enclosure}]
+# lift each drain to the A strips and bus
+set half [expr {($drain_cuts*$contact_size + ($drain_cuts - 1)*$contact_space)/2.0}]
 foreach x $drains {
-    for {set row 0} {$row < $rows} {incr row 2} {
-        set lower_end [expr {$row*$row_pitch + $finger_width - $inset}]
-        set upper_end [expr {($row + 1)*$row_pitch + $inset}]
-        rect hvpdc [expr {$x - $contact_size/2.0}] [expr {$lower_end - $contact_span}] [expr {$x + $contact_size/2.0}] $lower_end
-        rect hvpdc [expr {$x - $contact_size/2.0}] $upper_end [expr {$x + $contact_size/2.0}] [expr {$upper_end + $contact_span}]
-        rect m1 [expr {$x - $bar_half}] [expr {$lower_end - $contact_span - $metal1_end_cap}] \
-            [expr {$x + $bar_half}] [expr {$upper_end + $contact_span + $metal1_end_cap}]
-        via_column 1 6 $x [expr {$row*$row_pitch + $first_gap}] $pair_cuts
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$row*$row_pitch + $finger_width/2.0}]
+        rect hvpdc [expr {$x - $contact_size/2.0}] [expr {$y - $half}] [expr {$x + $contact_size/2.0}] [expr {$y + $half}]
+        via_column 1 6 $x $y $drain_cuts
     }
     rect m6 [expr {$x - $strip_half}] $strip_y1 [expr {$x + $strip_half}] $bus_y2
 }
@@ -220,7 +206,7 @@ puts "diode_p: A bus on TopMetal1 [cell_box $bus_x1 $bus_y1 $bus_x2 $bus_y2]"
 puts "diode_p: K strap on TopMetal1 [cell_box $strap_x1 $strap_y1 $strap_x2 $strap_y2]"
 puts "diode_p: n-tap ring outer edge [cell_box $ring_x1 $ring_y1 $ring_x2 $ring_y2], band Metal1 $band_width um"
 puts "diode_p: substrate ring Metal1 [cell_box $guard_x1 $guard_y1 $guard_x2 $guard_y2], $guard_width um wide"
-puts [format "diode_p: farthest anode point %.3f um from an n-tap; %d contacts a drain, %d cuts a drain pair" $anode_to_tap $drain_cuts $pair_cuts]
+puts [format "diode_p: farthest anode point %.3f um from an n-tap; %d cuts a drain" $anode_to_tap $drain_cuts]
 select clear
 
 # Save and write from inside the folder, because "save PATH/NAME" renames
