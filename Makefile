@@ -25,7 +25,7 @@ CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
 RECORDS := dr1 dr2 dr3 dr4 dr7 l2 bound clamp_release
 ATTEMPTS := ps_attempt_1 ps_attempt_2 ps_attempt_3
 
-.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current pad_load stress_step
+.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current pad_load stress_step stress_time
 
 all: netlists layout extracted
 
@@ -128,6 +128,11 @@ RECORD_CORNER_l2 := tt
 RECORD_CORNER_bound := ss_hot
 RECORD_CORNER_clamp_release := $(CORNER_LIST)
 RECORD_OPTIONS_clamp_release := --out build/clamp_release
+# The diode benches probe the device inside the leaf, which only its
+# schematic names, and L2 sets the leaf's schematic beside the drawn core.
+RECORD_OPTIONS_dr1 := --schematic
+RECORD_OPTIONS_dr2 := --schematic
+RECORD_AFTER_l2 := signoff sim $(CONFIG) l2_dp1_cap --corner tt --schematic --out build/signoff/l2_schematic | tee -a runs/l2_dp1_cap.txt
 
 # the bound's cases, which its deck echoes without a figure
 RECORD_AFTER_bound := grep -E '^(case|best)' build/signoff/crowbar_pad.sim.string_bound/spec/string_bound/ss_hot/run.log | tee -a runs/string_bound.txt
@@ -141,13 +146,15 @@ $(RECORDS): %: netlists extracted
 # each block's shortest bench at the crossings of the specification's ranges
 CROSSING_CORNERS := ss_cold ff_hot_low ff_passives_wcs ss_passives_bcs
 CROSSING_BENCHES := rf dr2_diode_channel dr4_trigger_cold powerup standby clamp_release
+CROSSING_OPTIONS_dr2_diode_channel := --schematic
 
 crossings: netlists extracted
 	@echo "Each block's shortest bench at the crossings of the specification's ranges, on the extracted core. Every row whose bench ran is judged at each crossing, including rows whose limit belongs to one corner alone (standby_typical holds at tt)." >runs/crossings.txt
 	@for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    echo "running $$bench at $$corner"; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner \
+	    options=$$( [ $$bench = dr2_diode_channel ] && echo "$(CROSSING_OPTIONS_dr2_diode_channel)" ); \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner $$options \
 	      --out build/crossings/$$bench.$$corner >>runs/crossings.txt 2>&1 \
 	      || echo "$$bench at $$corner: signoff sim exited with $$?" >>runs/crossings.txt; \
 	  done; \
@@ -326,11 +333,34 @@ $(ATTEMPTS): ps_attempt_%:
 	done
 	@cat runs/ps_attempt_$*.txt
 
-# The positive-to-VSS stress run at the bench's largest time step and at a
-# quarter of it, at ff_hot and at tt with its mismatch samples
-STEP_CORNERS := ff_hot tt
-STEP_SAMPLES_ff_hot := --samples 0
+# stress_ps and rf on Magic's own netlist of the core, one PSP device a
+# finger, beside the merged netlist that the rows simulate. The unmerged run
+# takes a scratch copy of the tree whose merged netlist is Magic's own.
+TIME_CORNERS := ss_hot,tt
+
+stress_time: netlists extracted
+	@rm -rf build/stress_time && mkdir -p build/stress_time/tree runs
+	@git ls-files -z | rsync -a --from0 --files-from=- ./ build/stress_time/tree/
+	@$(MAKE) -s -C build/stress_time/tree netlists extracted >build/stress_time/build.log 2>&1 || { cat build/stress_time/build.log; exit 1; }
+	@cp build/stress_time/tree/build/extracted/crowbar_pad_core.spice build/stress_time/tree/build/merged/crowbar_pad_core.spice
+	@{ echo "stress_ps and rf at $(TIME_CORNERS) without mismatch samples, on the merged netlist of the extracted core and on Magic's own netlist (one PSP device a finger). Made by make stress_time with signoff sim, 4 runs side by side. Not a sign-off."; \
+	  for view in merged magic; do \
+	    tree=$$( [ $$view = merged ] && echo . || echo build/stress_time/tree ); \
+	    start=$$SECONDS; \
+	    ( cd $$tree && signoff sim $(CONFIG) stress_ps rf --corner $(TIME_CORNERS) --samples 0 -j 4 --out build/stress_time/$$view ) \
+	      >build/stress_time/$$view.log 2>&1; \
+	    grep -E '^(stress_ps|rf) ' build/stress_time/$$view.log || echo "signoff sim on the $$view netlist printed no figures"; \
+	    echo "$$view netlist, $$(grep -c '^[XM]' $$tree/build/merged/crowbar_pad_core.spice) device lines: $$((SECONDS - start)) s"; \
+	  done; \
+	} | tee runs/stress_ps_extracted_time.txt
+
+# The positive-to-VSS stress run at 20 and 5 ps of largest time step, at
+# every corner and at tt's mismatch samples, and at 2.5 ps at tt
+STEP_CORNERS := tt ss_hot ss_cold ff_hot
 STEP_SAMPLES_tt :=
+STEP_SAMPLES_ss_hot := --samples 0
+STEP_SAMPLES_ss_cold := --samples 0
+STEP_SAMPLES_ff_hot := --samples 0
 STEP_SETTINGS := 20p,5p
 
 stress_step: netlists extracted
@@ -342,7 +372,11 @@ stress_step: netlists extracted
 	  signoff sim $(CONFIG) stress_ps --corner $(corner) $(STEP_SAMPLES_$(corner)) -j $(SWEEP_JOBS) \
 	    --at max_step=$(STEP_SETTINGS) --out build/sweeps/stress_step_$(corner) >build/sweeps/stress_step_$(corner).log 2>&1 \
 	    || echo "signoff sim at $(corner) exited with $$?, a missed row or a failed run";) \
-	python3 -m crowbar_pad.records step runs/stress_step.txt $(STEP_CORNERS:%=build/sweeps/stress_step_%) || exit 1; \
+	echo "running stress_ps at tt with max_step 2.5p"; \
+	rm -rf build/sweeps/stress_step_fine; \
+	signoff sim $(CONFIG) stress_ps --corner tt --samples 0 --at max_step=2.5p --out build/sweeps/stress_step_fine \
+	  >build/sweeps/stress_step_fine.log 2>&1 || echo "signoff sim at 2.5 ps exited with $$?, a missed row or a failed run"; \
+	python3 -m crowbar_pad.records step runs/stress_step.txt $(STEP_CORNERS:%=build/sweeps/stress_step_%) build/sweeps/stress_step_fine || exit 1; \
 	echo "The runs took $$((SECONDS - start)) s." | tee -a runs/stress_step.txt
 
 # The kit's antenna deck on the core, which signoff does not run on a

@@ -26,8 +26,10 @@ xpa padrain vdd 0 0 pa_cascode
 * temperature for the thermal voltage
 btemp celsius 0 v=temper
 
-* Largest time step, 20 ps by default as the tran step. make stress_step
-* runs the bench at a quarter of it to show the figures do not depend on it.
+* Largest time step, the 20 ps tran step. At 5 and 2.5 ps the pad and the PA
+* cascode ring at every corner, as they do at ff_hot here, and the gate hold
+* reads up to 2.9% lower (make stress_step). Those runs take about six
+* minutes each, which would take CI past its time budget.
 .param max_step=20p
 .csparam max_step={max_step}
 

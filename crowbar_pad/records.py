@@ -316,8 +316,8 @@ def command_compare(arguments):
              "project's trigger and clamp between the rails, beside the macro on its extracted core.",
              "The kit pair is a reference, not a product part. Made by python3 -m crowbar_pad.records compare",
              "from signoff sim signoff/crowbar_pad.toml (rf and swing at protection 0 and 1) and the TLP-style",
-             "records of benches/sweeps.toml (tlp). The macro runs on its extracted core. The kit pair's",
-             "trigger and clamp are the leaf schematics.",
+             "records of benches/sweeps.toml (tlp). The macro runs on its extracted core, and the kit pair's",
+             "trigger and clamp run from their extracted leaves.",
              ""]
 
     # capacitance at the pad
@@ -392,7 +392,7 @@ def _seconds_of(value):
 
 
 def step_pairs(runs, limit_pct):
-    """Each corner's figures at the largest and the smallest step, and whether they agree."""
+    """Each coarser step's figures against the finest step of the same run, and whether they agree."""
     by_corner = {}
     for run in runs:
         by_corner.setdefault(run["corner"], []).append(run)
@@ -401,15 +401,26 @@ def step_pairs(runs, limit_pct):
         steps = sorted(found, key=lambda run: run["step"])
         if len(steps) < 2:
             raise RecordError(f"{corner}: ran at one time step only, nothing to compare")
-        fine, coarse = steps[0], steps[-1]
-        pair = {"corner": corner, "coarse": coarse, "fine": fine, "deviation_pct": {}, "agree": None}
-        if not coarse["failure"] and not fine["failure"]:
-            for name in STEP_FIGURES:
-                reference = fine["figures"][name]
-                pair["deviation_pct"][name] = 100.0 * abs(coarse["figures"][name] - reference) / abs(reference)
-            pair["agree"] = max(pair["deviation_pct"].values()) <= limit_pct
-        pairs.append(pair)
+        fine = steps[0]
+        for coarse in reversed(steps[1:]):
+            pair = {"corner": corner, "coarse": coarse, "fine": fine, "deviation_pct": {}, "agree": None}
+            if not coarse["failure"] and not fine["failure"]:
+                for name in STEP_FIGURES:
+                    reference = fine["figures"][name]
+                    pair["deviation_pct"][name] = 100.0 * abs(coarse["figures"][name] - reference) / abs(reference)
+                pair["agree"] = max(pair["deviation_pct"].values()) <= limit_pct
+            pairs.append(pair)
     return pairs
+
+
+def _step_line(run, verdict=""):
+    if run["failure"]:
+        cells = f"{'':>12}{'':>11}{'':>13}{run['seconds']:>9}  failed: {run['failure']}"
+    else:
+        figures = run["figures"]
+        cells = (f"{figures['pad_peak_v']:>12.4f}{figures['gate_hold_ratio']:>11.5f}"
+                 f"{figures['time_points']:>13.0f}{run['seconds']:>9}")
+    return f"{run['corner']:<14}{run['step'] * 1e12:>8.3g}{cells}{verdict}"
 
 
 def command_step(arguments):
@@ -420,40 +431,41 @@ def command_step(arguments):
         if "max_step" not in run["parameters"]:
             raise RecordError(f"{folder}: run.sp sets no max_step")
         run["step"] = _seconds_of(run["parameters"]["max_step"])
+
+        # The folder names the corner, the step and then any mismatch
+        # sample (tt_max_step_5p_sample_3), so drop the step to pair runs.
+        run["corner"] = folder.name.replace(f"_max_step_{run['parameters']['max_step']}", "")
         runs.append(run)
     pairs = step_pairs(runs, arguments.limit_pct)
 
-    lines = ["Positive-to-VSS stress (bench stress_ps) on the extracted core at the bench's largest time step and at",
-             "a quarter of it. Made by make stress_step with signoff sim signoff/crowbar_pad.toml stress_ps",
-             f"--at max_step=..., read by python3 -m crowbar_pad.records step. Agreement is judged within "
-             f"{arguments.limit_pct:g}% of the finer step's figure.",
+    lines = ["Positive-to-VSS stress (bench stress_ps) on the extracted core at several largest time steps.",
+             "Made by make stress_step with signoff sim signoff/crowbar_pad.toml stress_ps --at max_step=...,",
+             "read by python3 -m crowbar_pad.records step. Each run is compared with the same corner or sample",
+             f"at its finest step, and agreement is judged within {arguments.limit_pct:g}% of that run's figures.",
              "",
              f"{'run':<14}{'step ps':>8}{'pad_peak_v':>12}{'gate_hold':>11}{'time points':>13}{'seconds':>9}  verdict"]
     for pair in pairs:
-        for which in ("coarse", "fine"):
-            run = pair[which]
-            figures = run["figures"]
-            if run["failure"]:
-                cells = f"{'':>12}{'':>11}{'':>13}{run['seconds']:>9}  failed: {run['failure']}"
-            else:
-                cells = (f"{figures['pad_peak_v']:>12.4f}{figures['gate_hold_ratio']:>11.5f}"
-                         f"{figures['time_points']:>13.0f}{run['seconds']:>9}")
-                if which == "fine":
-                    if pair["agree"] is None:
-                        cells += "  not compared, a run failed"
-                    else:
-                        spread = ", ".join(f"{name} {value:.2f}%" for name, value in pair["deviation_pct"].items())
-                        cells += f"  {'agree' if pair['agree'] else 'differ'} ({spread})"
-            lines.append(f"{pair['corner']:<14}{run['step'] * 1e12:>8.3g}{cells}")
-    undecided = [pair["corner"] for pair in pairs if pair["agree"] is None]
-    differ = [pair["corner"] for pair in pairs if pair["agree"] is False]
+        if pair["agree"] is None:
+            verdict = "  not compared, a run failed"
+        else:
+            spread = ", ".join(f"{name} {value:.2f}%" for name, value in pair["deviation_pct"].items())
+            verdict = f"  {'agrees' if pair['agree'] else 'differs'} ({spread})"
+        lines.append(_step_line(pair["coarse"], verdict))
+        if pair is [other for other in pairs if other["corner"] == pair["corner"]][-1]:
+            lines.append(_step_line(pair["fine"], "  finest"))
+
+    # the largest step at which every run agrees with its finest
     lines.append("")
+    undecided = sorted({pair["corner"] for pair in pairs if pair["agree"] is None})
     if undecided:
         lines.append(f"Not decided at {', '.join(undecided)}, where a run failed.")
-    if differ:
-        lines.append(f"The figures depend on the step at {', '.join(differ)}.")
-    if not undecided and not differ:
-        lines.append(f"Every run's figures agree within {arguments.limit_pct:g}% at the two steps.")
+    for step in sorted({pair["coarse"]["step"] for pair in pairs}, reverse=True):
+        compared = [pair for pair in pairs if pair["coarse"]["step"] == step and pair["agree"] is not None]
+        differ = [pair["corner"] for pair in compared if not pair["agree"]]
+        if differ:
+            lines.append(f"At {step * 1e12:g} ps the figures differ from the finest step at {', '.join(differ)}.")
+        else:
+            lines.append(f"At {step * 1e12:g} ps every compared run agrees with its finest step.")
 
     output = Path(arguments.output)
     output.write_text("\n".join(lines) + "\n")

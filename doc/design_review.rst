@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1, a review of the layout and model plan added L1 to L3, and a review of the drawn core and the model added R3-1 to R3-8. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Results are from the extracted core unless they say otherwise.
+The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1, a review of the layout and model plan added L1 to L3, a review of the drawn core and the model added R3-1 to R3-8, and a review of the robust core added R4-1 and R4-2. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Results are from the extracted core unless they say otherwise.
 
 The design-review runs are Makefile targets (``make dr1`` and so on), and each records its printed result in ``runs/``.
 
@@ -83,7 +83,7 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - The extracted devices run with ``pre_layout=0``, which drops the pre-layout overlap, so each string diode loses about a third of its capacitance, and a model fitted from the leaf schematics would miss the extracted figure.
      - serious
      - The pad capacitance is reported from the schematic and the extracted core side by side, and the larger is quoted. The model takes its diode terms from block runs of the extracted core, whose W1 and W2 are ports.
-     - ``make l2`` (Dp1 at 0.3 V reverse, tt). Result: 69.0 fF in the leaf and 53.2 fF in the extracted core (``runs/l2_dp1_cap.txt``). At the pad the wiring more than makes up for it: 53.8 fF on the schematic and 55.0 fF extracted at ss_hot. The model bench reads 0.32 to 0.47% from the extracted macro at the four corners (``make model``, ``runs/model.txt``).
+     - ``make l2`` (Dp1 at 0.3 V reverse, tt). Result: 69.0 fF in the leaf's schematic and 65.1 fF in the extracted core, which includes the 19.8 fF that the pad bus couples to W1 (``runs/l2_dp1_cap.txt``). At the pad the wiring more than makes up for the lost overlap: 56.0 fF on the schematic and 63.6 fF extracted at ss_hot. The model bench reads 0.23 to 0.39% from the extracted macro at the four corners (``make model``, ``runs/model.txt``).
    * - L3
      - Once the core is drawn, a slip planted in a leaf schematic alone reaches no locked row.
      - serious
@@ -123,9 +123,20 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - The model's main figure mostly re-adds the block runs it was fitted to, because at the pad at VDD the string diodes sit within 36 mV of a fitted bias. With Dp2 and Dp3 doubled it read 9.7% at tt and with Dn's depletion doubled 8.7%, both inside the 10% row. The bias sweep caught both, but nothing judged it, and Re(Y11) sat 17 to 20% above the macro's with nothing comparing it.
      - serious
      - The capacitance bench prints ``bias_error_pct``, the worse of the band at VDD and the pad sweep from 0 to 2 VDD at 6 GHz, and ``real_error_pct``, the error of Re(Y11) over the band. Rows of the project's own judge them at 5% and 20% at every corner. The fits were mended where the review found them wrong: each junction's series resistance and depletion part now come from its own junction capacitance at its operating point, the resistance is constant with bias (49.8 Ohm a string diode, 199 Ohm for Dn), Dn's fixed part follows its gate overlap with bias, the depletion law bends to twice C0 in forward bias, and the string channel is fitted once and shared by the capacitance and leakage parts. Parameters without junction physics are called effective in the docstrings.
-     - ``model_bias`` and ``model_real`` in ``signoff run signoff/crowbar_pad.toml``, and ``tests/test_model_discrimination.py`` on block runs recorded at tt, ss_cold and ff_hot. Result: 0.26 to 1.29% and 0.65 to 1.02% over the four corners (``make model``). The string diodes' bias read with the wrong sign, Dp2 and Dp3 doubled, Dn's depletion part doubled and the well junctions doubled each fail a judged row at all three corners. Five smaller faults pass every row and are listed as misses in the test file (among them Dn's series resistance 1.44 times too large and the channel conductance doubled).
+     - ``model_bias`` and ``model_real`` in ``signoff run signoff/crowbar_pad.toml``, and ``tests/test_model_discrimination.py`` on block runs recorded at tt, ss_cold and ff_hot. Result: 0.29 to 1.32% and 0.66 to 1.02% over the four corners on the redrawn core (``make model``). The string diodes' bias read with the wrong sign, Dp2 and Dp3 doubled, Dn's depletion part doubled and the well junctions doubled each fail a judged row at all three corners. Five smaller faults pass every row and are listed as misses in the test file (among them Dn's series resistance 1.44 times too large and the channel conductance doubled).
    * - R3-8
      - The model could not be called outside its bench. Its parameters lived only as log text, the pad capacitance needed W1 and W2 from a SPICE operating point (with W1 = W2 = VDD the bias error went from 1.1% to 59%), and no unit or valid range was stated.
      - serious
      - Each model bench writes its fitted parameters, and ``make model`` gathers them into one generated parameter file a corner. ``crowbar_pad.model.load(corner)`` gives calls in SI units for the pad capacitance and admittance, the well bias, the standby and swing current, the detector time constant, the gate hold, the gate lag and the release. W1 and W2 come from the wells' own DC balance, with a reverse law for the string diodes and an n-well junction law fitted to a reverse sweep of the extracted core. An input outside the fitted range raises an error that names the range.
      - ``tests/test_model_calls.py`` against block runs copied by ``make model``. Result: W1 and W2 within 0.5 to 2.8 mV of the macro's operating point at pad biases that no junction was fitted at, the standby current within 0.3% at 0 and 55 C, which were not fitted, and out-of-range inputs and garbled parameter files refused. The swing current at ss_cold can't be compared, because the deck does not resolve 1 nA there (``signoff/pending``).
+   * - R4-1
+     - The 1 A metal cost 15 fF of pad capacitance. The extracted pad read 69.97 fF at ss_hot against 54.98 fF in the drawing before the stress paths were widened and 56.04 fF on the schematic. PAD to VSS went from 10.0 to 15.7 fF, PAD to W1 from 7.9 to 21.1 fF, W1 to W2 from 8.3 to 21.2 fF and VDD to W2 from 8.3 to 24.1 fF. With every coupling on PAD, W1 and W2 removed the pad reads 43.3 fF, so the wiring added 26.7 fF where it had added 13.6 fF.
+     - serious
+     - The pad-side and well-side metal was redrawn within the same current rule. Dn's anode strap sits 7 um from its K bus with its frame strapped on Metal1, the pad's TopVia2 array has the 48 cuts the rule needs, the string's bridges keep to the straps' height and its cathode columns carry Metal2 only where Metal1 alone is too narrow. A shared drain stack a row pair was drawn and not kept, because it doubles each drain's p+ path. Three attempts are in the failure log.
+     - ``make pad_load`` writes the pad-load tables into the datasheet, and the project's goal of at most 58 fF on ``spec.pad_cap`` is judged by ``signoff run signoff/crowbar_pad.toml``. Result: 59.82, 63.55, 61.38 and 58.73 fF at tt, ss_hot, ss_cold and ff_hot, with PAD to VSS at 10.2 fF and PAD to W1 at 19.9 fF. The goal is missed by 5.55 fF and stands in ``signoff/pending``. The GDS current check passes on all 8 paths, and DRC, LVS and the antenna deck are clean.
+   * - R4-2
+     - The stress figures depended on the time step. With a 10 ps maximum step a tt mismatch sample rang as the ff_hot run does, and its gate hold read 0.972 against 0.99997.
+     - minor
+     - The bench takes its largest step as a parameter, and ``make stress_step`` runs it at 20 and 5 ps at every corner and every tt sample, and at 2.5 ps at tt. The 5 ps figures are the converged ones. The bench keeps 20 ps, because each ringing run takes about six minutes and a 5 ps step would take CI past 30 minutes. No row changes its verdict.
+     - ``runs/stress_step.txt``. Result: at 5 ps every run rings, and 2.5 ps agrees with 5 ps within 0.04% at tt. At 20 ps ff_hot and ss_hot agree within 2%, while tt, its 8 samples and ss_cold read a gate hold of 0.99997 against 0.972 to 0.975 and a pad peak 0.3 to 0.6% lower. The item stands in ``signoff/pending`` (``stress_ringing``).
+

@@ -56,12 +56,12 @@ def test_step_record_tells_agreement_from_dependence(tmp_path):
     print("tt agrees within 2% at 20 and 5 ps, tt_sample_3 differs by 3% in its gate hold")
     write_stress_run(tmp_path, "tt_max_step_20p", "20p", 25.0, 0.99997)
     write_stress_run(tmp_path, "tt_max_step_5p", "5p", 25.2, 0.99990)
-    write_stress_run(tmp_path, "tt_sample_3_max_step_20p", "20p", 25.0, 0.99997)
-    write_stress_run(tmp_path, "tt_sample_3_max_step_5p", "5p", 25.1, 0.97)
+    write_stress_run(tmp_path, "tt_max_step_20p_sample_3", "20p", 25.0, 0.99997)
+    write_stress_run(tmp_path, "tt_max_step_5p_sample_3", "5p", 25.1, 0.97)
     output = tmp_path / "step.txt"
     assert records.main(["step", str(output), str(tmp_path)]) == 0
     text = output.read_text()
-    assert "The figures depend on the step at tt_sample_3." in text
+    assert "At 20 ps the figures differ from the finest step at tt_sample_3." in text
     pairs = {pair["corner"]: pair for pair in records.step_pairs(
         [records.read_run(folder, records.STEP_FIGURES) | {"step": records._seconds_of(step)}
          for folder, step in ((tmp_path / "spec/stress_ps/tt_max_step_20p", "20p"),

@@ -29,7 +29,7 @@ These are the specification's main rows. Every row is judged by `signoff run sig
 | mean pad current in the 0 to 2 VDD swing at 3.1 GHz, ff_hot | at most 10 uA |
 | standby current, tt and ff_hot | at most 1 uA and 50 uA |
 
-The positive-to-VSS stress rows are missed and recorded as out of reach, because no three-diode string inside the capacitance limit can carry 1 A at 7 V on the kit's cards. The crowbar-pad datasheet explains the bound and the three recorded attempts in section "Unmet stress rows", and the failure log records them. The stress figures are circuit-level estimates, because the device models have no snapback, self-heating or well PNP.
+The drawn core adds 59.8 to 63.6 fF over the four corners, worst at ss_hot, which misses the project's own goal of 58 fF after three recorded attempts. The positive-to-VSS stress rows are missed and recorded as out of reach, because no three-diode string inside the capacitance limit can carry 1 A at 7 V on the kit's cards. The crowbar-pad datasheet explains the bound and the three recorded attempts in section "Unmet stress rows", and the failure log records them. The stress figures are circuit-level estimates, because the device models have no snapback, self-heating or well PNP.
 
 ## Ports
 
@@ -61,7 +61,7 @@ make signoff
 
 Both netlist the xschem leaves into `build/`, draw the layout into `build/layout/` and write the extracted core into `build/merged/` first. `make signoff` runs `signoff run` on every configuration in `signoff/` and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which also lists every part of the specification not built yet. After a sign-off, `make results` writes the datasheet's results table from the report of `signoff/crowbar_pad.toml`. `.ci/run` installs the packages, builds from source, runs the tests and the sign-off and prints the pending list.
 
-While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. The model against the extracted macro is `make model`, the clamp's release is `make clamp_release`, and the stress-level sweeps and records are `make tlp`, `make rail_stress`, `make kit_compare` and `make powerup_record`, which run outside CI. Each records what it printed in `runs/`. `make plots` draws the datasheet's pictures from those records, and `make touchstone` writes the extracted macro's one-port views into `build/views/`. `make antenna` runs the kit's antenna deck on the core, `make routes` writes the route table into the datasheet from the GDS current check, `make pad_load` writes the datasheet's pad-load tables from the extracted core (about 3 minutes), `make kit_io_current` measures the via limit on the kit's IO cell, and `make ps_attempts` reruns the three recorded stress attempts into `runs/ps_attempt_1.txt` to `runs/ps_attempt_3.txt`.
+While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. The model against the extracted macro is `make model`, the clamp's release is `make clamp_release`, and the stress-level sweeps and records are `make tlp`, `make rail_stress`, `make kit_compare` and `make powerup_record`, which run outside CI. Each records what it printed in `runs/`. `make plots` draws the datasheet's pictures from those records, and `make touchstone` writes the extracted macro's one-port views into `build/views/`. `make antenna` runs the kit's antenna deck on the core, `make routes` writes the route table into the datasheet from the GDS current check, `make pad_load` writes the datasheet's pad-load tables from the extracted core (about 3 minutes), `make stress_step` runs the stress bench at three time steps into `runs/stress_step.txt` (about 40 minutes), `make stress_time` times the stress bench on the merged netlist and on Magic's own, `make kit_io_current` measures the via limit on the kit's IO cell, and `make ps_attempts` reruns the three recorded stress attempts into `runs/ps_attempt_1.txt` to `runs/ps_attempt_3.txt`.
 
 The crossings of the specification's ranges (slow and cold, ff at 85 C and 1.08 V, ff devices with wcs passives at -40 C and ss devices with bcs passives at 85 C) were run with `make crossings` on the redrawn, extracted core. Every block works there, and every row that applies there is met (`runs/crossings.txt`). The largest power-up peak, 17.0 uA, is at ff devices with wcs passives, 85 C.
 
@@ -88,7 +88,7 @@ One Magic Tcl script a cell draws the layout (`layout/`), and `layout/crowbar_pa
 
 The string diodes sit in a row above the clamp, with Dp2 flipped so that TopMetal1 bridges join each cathode strap to the next anode bus. Each string well has n-tap stripes between its device columns and a p+ substrate ring tied to VSS. Dn sits above Dp1 in its p+ frame inside an n-well collector ring tied to VDD, and the pad pin lies on a TopMetal1 plate that holds Dp1's anode bus and Dn's cathode bus, joined to it by 48 TopVia2 cuts. The VDD strip runs on TopMetal1 right of the clamp and takes Dp3's cathode, both drain buses and the trigger, and the VSS strip runs on TopMetal1 left of the clamp and takes both source buses and Dn's anode. Each clamp bus carries Metal5 and TopMetal1 over its whole length, which takes a source bus from about 0.55 to 0.19 Ohm end to end (a hand estimate from the extraction deck's sheet resistances), so the far fingers keep their gate drive. The trigger's VSS joins the clamp's lower source bus on Metal5, and its detector node carries a kit `dpantenna` to VDD. Magic writes the rhigh without its nSD and EXTBlock markers, so `layout/gds_fix.py` adds them to the GDS.
 
-The core is extracted whole, with capacitance only, and judged on its own by `signoff/crowbar_pad_core.toml` (DRC, LVS, extraction and the pad capacitance at tt, ss_hot and ff_hot), which also checks each leaf. `signoff` runs no antenna rules there, so `make antenna` runs the kit's antenna deck on the core on one thread, and CI runs it. The locked rows in `signoff/crowbar_pad.toml` simulate Magic's netlist of the core with its parallel fingers merged (`make extracted`), because one PSP instance a finger made the stress runs too slow for CI. The merged netlist gave the same figures within 1 mV and 0.001 fF (`runs/stress_ps_extracted_time.txt`, on the earlier drawing). The extracted devices run with the kit's `pre_layout=0`, and Magic adds no gate-to-contact fringe back, so the extracted string diodes have less capacitance than the schematic's. A planted fault leaves out the TopVia2 array at the pad, and LVS catches it.
+The core is extracted whole, with capacitance only, and judged on its own by `signoff/crowbar_pad_core.toml` (DRC, LVS, extraction and the pad capacitance at tt, ss_hot and ff_hot), which also checks each leaf. `signoff` runs no antenna rules there, so `make antenna` runs the kit's antenna deck on the core on one thread, and CI runs it. The locked rows in `signoff/crowbar_pad.toml` simulate Magic's netlist of the core with its parallel fingers merged (`make extracted`), because one PSP instance a finger made the stress runs too slow for CI. On the redrawn core the merged netlist gives the same figures within 1 mV and 0.001 fF, and runs `stress_ps` and `rf` at ss_hot and tt in 13 s against 250 s on Magic's own netlist (`make stress_time`, `runs/stress_ps_extracted_time.txt`). The extracted devices run with the kit's `pre_layout=0`, and Magic adds no gate-to-contact fringe back, so the extracted string diodes have less capacitance than the schematic's. A planted fault leaves out the TopVia2 array at the pad, and LVS catches it.
 
 ## Model
 

@@ -135,3 +135,24 @@ At -40 C the reverse current of Dp1 is a few fA, and the current through a sourc
 
 ### Swing deck at ss_cold
 The swing deck prints 0.00111 uA at ss_cold, with the signed mean at -1.11 nA, against 0.96 nA from the model. The same deck at reltol 1e-6 reads 0.93 nA and with a 1000-period window 0.63 nA, and one continuous 10 us transient at reltol 1e-6 settles at 0.90 to 0.96 nA with its wells within 3.5 mV of the model's. Each restart from the deck's well presets moves the wells by about 6 mV, which take microseconds to settle, and reltol 1e-4 leaves about 2 nA of charge error in the 100-period mean, so the deck can't resolve 1 nA. The swing row is judged at ff_hot alone and a settled run at ss_cold would take about 15 minutes, so the deck is unchanged and the item stays in `signoff/pending`.
+
+### Pad capacitance lost to the 1 A metal, three attempts at the 58 fF goal
+Widening every stress path for 1 A raised the extracted pad capacitance from 54.98 to 69.97 fF at ss_hot, against 56.04 fF on the schematic. The wiring on PAD, W1 and W2 added 26.7 fF where it had added 13.6 fF. The project's own goal for the drawn core is at most 58 fF at every corner. Each attempt below kept the current rule, the devices, the rings and the taps, and each figure is `pad_cap_max_ff` of `signoff sim signoff/crowbar_pad.toml rf --corner ss_hot` on the extracted core.
+
+1. Dn's anode metal (lever: Dn's anode side). Dn's A strap moved from 1.64 um to 5 um below its K bus, the band's Via1 rows feed a Metal2 sheet whose stack to TopMetal1 stands under the strap, and the p-tap frame's top and sides are strapped on Metal1 alone. 69.97 to 65.46 fF, with PAD to VSS from 15.69 to 11.08 fF.
+2. The pad entry (lever: the pad plate and the VSS link). The TopVia2 array was cut from 52 to the 48 cuts that the rule needs and the pad pin shrunk to it, the VSS strip narrowed to its link width above the clamp, Dn's collector tie moved off the W2 bridge, the band's vias moved over the collector gap, and the A strap gap was swept from 3.5 to 9 um (Dn alone 8.89 to 8.45 fF, least at 7 um). 64.29 fF, with PAD to VSS at 10.02 fF.
+3. The string's well-side metal (lever: the string's cathode columns and bridges). The W1, W2 and VDD bridges were cut back to the straps' height, and each cathode column's Metal2 stops where Metal1 alone carries the current still to be collected. 63.55 fF with the two attempts above (59.82, 63.55, 61.38 and 58.73 fF at tt, ss_hot, ss_cold and ff_hot), with PAD to W1 from 21.09 to 19.85 fF.
+
+A fourth lever was drawn and not kept. Letting the two string drains that face each other across a row gap share one 3-cut stack halves the stacks under the pad and took the string alone from 69.23 to 68.56 fF, but it moves each drain's contacts to the finger's end and doubles the longest p+ path to a contact, about 1 to 2 um. That resistance sits in the ESD path and the capacitance-only extraction can't see it, so the contacts stay at mid-finger. The goal is missed by 5.55 fF at ss_hot and stays pending. What is left is mostly Dn's own drain landings beside its gates and source strips (about 5.4 fF of its 8.45 fF) and the per-drain stacks of Dp1 over its gates and well, which are set by the devices (`make pad_load`).
+
+### Dn's anode straps narrower than the rule
+With Dn's new Metal2 sheet under the A strap, the p-tap frame's side straps merged with it on Metal2, and the GDS current check measured the `vss_dn` path at 5.89 um of Metal2 against the 10.04 um it needs. The frame's sides are now strapped on Metal1 alone.
+
+### Dn's collector ring left floating
+The first rerouted tie of Dn's collector ring to VDD put its via beyond the ring, so the ring extracted as a net of its own coupled to PAD. Dn's script now writes the ring's box into its geometry file, and the core places the tie from that box.
+
+### Leaf records on the extracted leaves
+Since the leaves carry their layout in `signoff/crowbar_pad.toml`, `make dr1` stopped with "no such vector as ich", because the bench probes the device inside diode_p, which only the schematic names. `make l2` ran, but it compared the extracted leaf with the extracted core, while L2 sets the leaf's schematic beside the drawn core. `make crossings` failed the same way on `dr2_diode_channel`. `make dr1`, `make dr2` and the crossings' `dr2_diode_channel` now run on the schematic, and `make l2` adds a schematic run to its record.
+
+### Stress figures that depend on the time step
+`stress_ps` was run at its 20 ps step and at 5 ps at every corner and every tt mismatch sample, and at 2.5 ps at tt (`make stress_step`, `runs/stress_step.txt`). At 5 ps the pad and the PA cascode ring at every corner, at about 84 GHz, where at 20 ps only ff_hot rings, and the 2.5 ps run matches the 5 ps one within 0.04%. The 20 ps gate hold is 0.99997 at tt, its samples and ss_cold against 0.972 to 0.975 at 5 ps, 2.5 to 2.9% apart, and the pad peak is 0.3 to 0.6% lower. The bench was given a 5 ps step, and one `signoff run signoff/crowbar_pad.toml` then spent 820 s on its rows, with the planted faults' stress runs still to come, because every ringing run takes about six minutes. That would take CI past 30 minutes, so the bench keeps 20 ps and the dependence stays pending. No row changes its verdict at 5 ps.
