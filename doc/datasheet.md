@@ -10,10 +10,10 @@ The pins are labelled in the top cell of the core `crowbar_pad_core`. Coordinate
 
 | Port | Layer | Pin rectangle | Connect it to |
 |---|---|---|---|
-| PAD | TopMetal2 | 3.0, 62.29 to 28.6, 70.4 | the bond pad and the PA's output, which also carries the choke to VDD |
+| PAD | TopMetal2 | 5.1, 62.29 to 28.6, 70.4 | the bond pad and the PA's output, which also carries the choke to VDD |
 | VDD | TopMetal1 | 91.0, 10.0 to 95.0, 20.0 | the 1.2 V core supply, which is also the ESD discharge rail |
 | VSS | TopMetal1 | -4.64, 40.0 to -0.64, 50.0 | the p-substrate ground |
-| W1, W2 | TopMetal1 | 29.0, 36.0 to 33.8, 39.3 and 59.4, 62.51 to 64.1, 65.81 | nothing (the string's inner wells) |
+| W1, W2 | TopMetal1 | 29.0, 37.0 to 33.8, 39.3 and 59.4, 62.51 to 64.1, 64.81 | nothing (the string's inner wells) |
 | GATE | Metal5 | 40.0, 14.9 to 50.0, 18.1 | nothing (the clamp's gate) |
 
 W1, W2 and GATE are ports of the core so that the wrapper can hang the well junctions on them and the benches can read them. Leave them unconnected in your layout.
@@ -22,7 +22,7 @@ W1, W2 and GATE are ports of the core so that the wrapper can hang the well junc
 
 The core is 185 by 83 um (15,335 um2). Place it beside the bond pad, so that the bus from the bond pad to the PAD pin is short and runs on the top metals. Every figure assumes 0.5 Ohm for this bus and 0.2 Ohm from the supply rail to the VDD pin, as the wrapper `spice/crowbar_pad.spice` holds them. A longer or narrower feed adds capacitance at the pad and raises the pad voltage during a stress. Draw the bond-pad bus and the VDD and VSS feeds to the current rule below, for 1 A.
 
-To simulate your PA with the macro, include `spice/crowbar_pad_core.spice` (or the extracted core, `build/merged/crowbar_pad_core.spice` after `make extracted`) and then `spice/crowbar_pad.spice`, and instantiate `crowbar_pad PAD VDD VSS`. The wrapper also holds the three n-well junctions to the substrate, which the core's netlist can't carry.
+To simulate your PA with the macro, include `spice/crowbar_pad_core.spice` (or the extracted core, `build/merged/crowbar_pad_core.spice` after `make extracted`) and then `spice/crowbar_pad.spice`, and instantiate `crowbar_pad PAD VDD VSS`. The wrapper also holds the three n-well junctions to the substrate, which the core's netlist can't carry. In an xschem testbench, add the project's `xschem/` folder to `XSCHEM_LIBRARY_PATH` and place `crowbar_pad.sym`. Its netlist includes the wrapper and the extracted core by their paths in this project, so run `make extracted` first, and include the kit's models in your testbench as usual (`tests/test_symbol.py` netlists such a testbench).
 
 To match the PA to the pad, run `make touchstone`. It writes the extracted macro's one-port S-parameters at PAD, with the pad at VDD, from 3.1 to 10.6 GHz at 50 Ohm, to `build/views/crowbar_pad_CORNER.s1p` for tt, ss_hot, ss_cold and ff_hot. These files are not committed, so make them on your machine.
 
