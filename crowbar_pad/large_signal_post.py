@@ -1,0 +1,46 @@
+# Large-signal pad load of a large_signal run
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from crowbar_pad.large_signal import MeasurementError, harmonics, read_window
+
+DATA = "large_signal.dat"
+PRINTED = ("ceff_ff", "geff_us", "shunt_loss_db", "h2_dbc", "h3_dbc", "h2_dbm", "h3_dbm", "v1_v", "i1_ma")
+
+
+def _data(argument):
+    if argument:
+        return Path(argument)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("no data file given and SIGNOFF_DIR is not set")
+    return Path(folder) / DATA
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m crowbar_pad.large_signal_post",
+        description="Print the large-signal admittance and harmonic currents of the pad over a whole-period window.")
+    parser.add_argument("data", nargs="?", help=f"the bench's data file (default: $SIGNOFF_DIR/{DATA})")
+    arguments = parser.parse_args(argv)
+
+    try:
+        path = _data(arguments.data)
+        print(f"large_signal_post: reading {path}", file=sys.stderr)
+        freq_hz, time_s, voltage_v, current_a = read_window(path)
+        figures = harmonics(time_s, voltage_v, current_a, freq_hz)
+    except MeasurementError as error:
+        print(f"large_signal_post: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"large_signal_post: {figures['periods']:.0f} periods at {freq_hz / 1e9:g} GHz", file=sys.stderr)
+    for name in PRINTED:
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

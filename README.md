@@ -69,6 +69,8 @@ The crossings of the specification's ranges (slow and cold, ff at 85 C and 1.08 
 
 Each bench is a plain ngspice deck in `benches/` that prints its figures as `name = value`. A failed `meas` in ngspice keeps the value that its vector held before, so a stale figure can pass for a measured one. Every bench therefore presets each measured vector to a value that no run gives (1e30, or -1 for a time) and prints its figures only when every measure has changed it. The `rf`, `swing`, `tlp` and `rail_stress` benches take a `protection` parameter, 0 for the macro (the default) and 1 for the kit's pad diodes `diodevdd_2kv` and `diodevss_2kv` with the project's trigger and clamp, which serve as a reference only. The PA cascode and the idle PA that the benches hang on the pad are in `benches/pa_cascode.inc`.
 
+The `large_signal` bench gives the load that the PA sees over its whole swing. It drives the pad from 0 to 2 VDD as the `swing` bench does, at the frequency set by its `freq` parameter (3.1, 6.85 and 10.6 GHz with `--at freq=6.85g`), and writes ten settled periods of the pad voltage and of the macro's own pad current, sampled at 100 points a period, into `large_signal.dat` in the run folder. Its post script `python3 -m crowbar_pad.large_signal_post` takes the fundamental and harmonic phasors by a DFT over the whole window and prints the effective capacitance and conductance (`ceff_ff`, `geff_us`), their loss in shunt on a matched 50 Ohm line (`shunt_loss_db`) and the second and third harmonic currents (`h2_dbc`, `h3_dbc`, and `h2_dbm`, `h3_dbm` into 50 Ohm). It refuses a window that is not a whole number of periods within 1e-4 of a period, and a negative effective capacitance, which means a flipped current or swapped columns. You can run the same measurement on a waveform of your own with `crowbar_pad.large_signal.harmonics(time_s, voltage_v, current_a, freq_hz)`, whose docstring gives the units.
+
 ## Design notes
 
 The string diodes are gate-off sg13_hv_pmos devices, 2 fingers of 2.5 um at l 1.8 um in 40 copies, each in its own n-well. A forward-biased gate-off PMOS conducts through its channel, because the anode acts as its source. At the swing's peak (0.44 V forward per diode, ff, 85 C) this channel current sets the swing row, so l is the shortest that keeps the row 20% inside its limit. The series resistance of each diode is the card's own RJUND and RWELL (49.8 Ohm in `make model`), which follow the drawn w, l and ng, so no extra resistor is added. Dn is a gate-off sg13_hv_nmos, 0.9 um in 24 copies.
@@ -104,7 +106,7 @@ Two planted circuit faults are judged in `signoff/crowbar_pad.toml`, each a one-
 | `spice/` | the core (`crowbar_pad_core.spice`), hand-written above the leaves, and its wrapper (`crowbar_pad.spice`) with the n-well junctions and the outer resistances |
 | `layout/` | Magic Tcl scripts, one a cell and one for the core, with the shared rule values (`rules.tcl`) and shapes (`shapes.tcl`), the rhigh marker fix, the antenna run, the stress path tables for the current check and the layout picture script |
 | `benches/` | ngspice testbenches, one a figure group, the PA cascode and idle PA (`pa_cascode.inc`), the kit's pad-diode reference (`kit_pad.inc`), the crossing corners, the stress attempts' patches (`benches/attempts/`), the templates of the model benches' block decks (`benches/model/*.sp.in`) and the stress-level sweeps (`benches/sweeps.toml`) |
-| `crowbar_pad/` | Python: the pad admittance measurement (`rf.py`) and its post script, the finger merge of the extracted netlist, the model (`model/`), its capacitance bench (`cap_bench.py`), its leakage and turn-on bench (`leakage_bench.py`) and their shared ngspice helpers (`spice_bench.py`), the sweep records (`records.py`), the datasheet plots (`plots.py`) and results table (`results_table.py`), the current rule (`current_rule.py`), the GDS current check (`current_check.py`) and its route table writer (`route_table.py`), and the pad-load tables (`pad_load.py`, with Magic's coupling rules in `cap_rules.py`) |
+| `crowbar_pad/` | Python: the pad admittance measurement (`rf.py`) and its post script, the large-signal load and harmonic measurement (`large_signal.py`) and its post script, the finger merge of the extracted netlist, the model (`model/`), its capacitance bench (`cap_bench.py`), its leakage and turn-on bench (`leakage_bench.py`) and their shared ngspice helpers (`spice_bench.py`), the sweep records (`records.py`), the datasheet plots (`plots.py`) and results table (`results_table.py`), the current rule (`current_rule.py`), the GDS current check (`current_check.py`) and its route table writer (`route_table.py`), and the pad-load tables (`pad_load.py`, with Magic's coupling rules in `cap_rules.py`) |
 | `tests/` | pytest tests, with their input files in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `runs/` | recorded output of the design-review runs, the stress bound, the stress attempts, the kit IO cell's via measurement, the crossings, the timing of the extracted runs, the model and the stress-level sweeps |
