@@ -25,7 +25,7 @@ CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
 RECORDS := dr1 dr2 dr3 dr4 dr7 l2 bound clamp_release
 ATTEMPTS := ps_attempt_1 ps_attempt_2 ps_attempt_3
 
-.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current pad_load stress_step stress_time
+.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current pad_load stress_step stress_time large_signal
 
 all: netlists layout extracted
 
@@ -274,6 +274,19 @@ kit_compare: netlists extracted
 	  --rf build/sweeps/rf --rf-kit build/sweeps/rf_kit \
 	  --swing build/sweeps/swing --swing-kit build/sweeps/swing_kit || exit 1; \
 	echo "kit comparison took $$((SECONDS - start)) s"
+
+# the load over the 0 to 2 VDD swing at every corner and frequency, with the
+# model beside it, into runs/ and the datasheet
+LARGE_SIGNAL_FREQS := 3.1g,6.85g,10.6g
+
+large_signal: netlists extracted
+	@rm -rf build/sweeps/large_signal && mkdir -p runs
+	@signoff sim $(CONFIG) large_signal --corner $(CORNER_LIST) --at freq=$(LARGE_SIGNAL_FREQS) -j $(SWEEP_JOBS) \
+	  --out build/sweeps/large_signal >runs/large_signal.txt 2>&1 \
+	  || echo "signoff sim exited with $$?, a missed row or a failed run" >>runs/large_signal.txt
+	@cat runs/large_signal.txt
+	python3 -m crowbar_pad.large_signal_table runs/large_signal.csv build/sweeps/large_signal --document doc/datasheet.md \
+	  --source "signoff sim $(CONFIG) large_signal --corner $(CORNER_LIST) --at freq=$(LARGE_SIGNAL_FREQS)"
 
 # one-port views of the extracted macro at each corner, not committed
 touchstone: netlists extracted

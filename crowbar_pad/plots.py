@@ -197,6 +197,32 @@ def plot_powerup(runs, doc):
     _save(figure, doc / "powerup.png")
 
 
+def plot_large_signal(runs, doc):
+    path = runs / "large_signal.csv"
+    numeric = ["freq_ghz", "ceff_ff", "model_ceff_ff", "h2_dbc", "h3_dbc"]
+    rows = _table(path, ["corner"] + numeric, numeric)
+    figure, (capacitance, harmonic) = plt.subplots(1, 2, figsize=(9, 3.6))
+    for corner in _corners(rows):
+        mine = sorted((row for row in rows if row["corner"] == corner), key=lambda row: row["freq_ghz"])
+        freq = [row["freq_ghz"] for row in mine]
+        color = CORNER_COLORS.get(corner, "black")
+        capacitance.plot(freq, [row["ceff_ff"] for row in mine], marker="o", color=color, label=corner)
+        capacitance.plot(freq, [row["model_ceff_ff"] for row in mine], linestyle="--", color=color)
+        harmonic.plot(freq, [row["h2_dbc"] for row in mine], marker="o", color=color, label=f"{corner} 2nd")
+        harmonic.plot(freq, [row["h3_dbc"] for row in mine], marker="s", linestyle=":", color=color, label=f"{corner} 3rd")
+    capacitance.plot([], [], color="black", label="extracted")
+    capacitance.plot([], [], color="black", linestyle="--", label="model")
+    capacitance.set_xlabel("frequency (GHz)")
+    capacitance.set_ylabel("C_eff over the 0 to 2 VDD swing (fF)")
+    capacitance.grid(alpha=0.3)
+    capacitance.legend(fontsize=7, ncol=2)
+    harmonic.set_xlabel("frequency (GHz)")
+    harmonic.set_ylabel("harmonic pad current (dBc)")
+    harmonic.grid(alpha=0.3)
+    harmonic.legend(fontsize=6, ncol=2)
+    _save(figure, doc / "large_signal.png")
+
+
 def plot_layout(layout, doc):
     script = ROOT / "layout" / "plot.py"
     if not script.is_file():
@@ -233,6 +259,7 @@ PLOTS = {
     "leakage": lambda arguments: plot_leakage(arguments.runs, arguments.doc),
     "tlp": lambda arguments: plot_tlp(arguments.runs, arguments.doc),
     "powerup": lambda arguments: plot_powerup(arguments.runs, arguments.doc),
+    "large_signal": lambda arguments: plot_large_signal(arguments.runs, arguments.doc),
     "layout": lambda arguments: plot_layout(arguments.layout, arguments.doc),
 }
 

@@ -146,6 +146,15 @@ The rule table comes from Magic's extraction of the core's GDS with a copy of th
 | the coupling in the netlist | 10.17 | 19.85 | 19.73 | 5.05 | 21.01 | |
 <!-- end of pad-load table -->
 
+## Load over the swing
+
+The capacitance row holds the pad at VDD, but the PA swings it from 0 to 2 VDD, where the string conducts near the top of the swing and its charge rises steeply. The bench `large_signal` feeds the pad at VDD through the PA's choke, as the swing row does, and drives it from 50 Ohm with a sine that takes the pad from 0 to 2 VDD. Over a whole number of periods in steady state it takes the fundamental and harmonic phasors of the pad voltage and of the macro's own pad current. C_eff = Im(I1/V1)/(2 pi f) is the capacitance that the PA's output match sees at the fundamental, G_eff = Re(I1/V1) its loss, and the shunt loss is what that admittance would cost on a matched 50 Ohm line. The second and third harmonic currents are given against the fundamental and as the power they would deliver into 50 Ohm. These figures have no limit in the specification. The project's own row `model_large_signal` holds the model's C_eff within 10% of the extracted macro's at every corner and frequency.
+
+<!-- large-signal table: written by make large_signal from the extracted macro -->
+<!-- end of large-signal table -->
+
+![C_eff and harmonic currents over the swing](large_signal.png)
+
 ## Leakage
 
 ![leakage against temperature](leakage_temperature.png)
