@@ -112,6 +112,26 @@ class CornerModel:
         freq = np.atleast_1d(np.asarray(freq_hz, dtype=float))
         return capacitance(freq, self.pad_admittance(pad_v, freq))
 
+    def large_signal(self, freq_hz, pad_low_v=0.0, pad_high_v=None):
+        """The pad's load (a LargeSignal) with the pad driven by a sine from
+        pad_low_v to pad_high_v (V, 0 to 2 VDD, by default the whole range)
+        at freq_hz (Hz, 0.1 to 10.6 GHz) and VDD at the corner's supply.
+        The wells float, so their means settle on the swing's mean currents
+        and they follow the pad through the charge around them."""
+        if np.ndim(freq_hz) != 0:
+            raise ValueError("the large-signal load is solved at one frequency a call")
+        freq = float(inside(freq_hz, self.capacitance.freq_range_hz, "the frequency", "Hz", self.corner))
+        pad_high_v = self.capacitance.pad_range_v[1] if pad_high_v is None else pad_high_v
+        low = float(inside(pad_low_v, self.capacitance.pad_range_v, "the swing's low end", "V", self.corner))
+        high = float(inside(pad_high_v, self.capacitance.pad_range_v, "the swing's high end", "V", self.corner))
+        if not high > low:
+            raise ValueError(f"the swing's high end {high:g} V is not above its low end {low:g} V")
+
+        # import here, so that the module also runs as a command
+        from crowbar_pad.model.large_signal import large_signal
+
+        return large_signal(self, freq, low, high)
+
     # leakage, at any temperature of the fitted range
 
     def check_temperature(self, temp_c):

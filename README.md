@@ -94,6 +94,8 @@ The core is extracted whole, with capacitance only, and judged on its own by `si
 
 `crowbar_pad/model/` gives the pad capacitance and admittance against bias and frequency, the well bias, the leakage against temperature and the clamp's turn-on. Two command benches fit it to block runs of the extracted core at each corner, from the templates in `benches/model/`. The `model` bench (`crowbar_pad/cap_bench.py`) fits the junctions and the string diodes' forward parts and compares the model with the macro, and the `model_leakage` bench (`crowbar_pad/leakage_bench.py`) fits the leakage laws, the wells' DC balance and the turn-on. The string channel is fitted once (`crowbar_pad/channel_fit.py`) and shared by both. The diode terms come from the extracted core rather than the leaves, because the extracted devices run without the kit's pre-layout overlap. `make model` runs both benches at the four corners, records their output in `runs/` and writes one parameter file a corner into `crowbar_pad/model/parameters/`, which `crowbar_pad.model.load(corner)` reads. The rows that judge the model, its figures and how to call it are in the crowbar-pad datasheet, sections "Pad capacitance", "Leakage", "Clamp turn-on" and "Using the model".
 
+The large-signal load over the swing comes from `load(corner).large_signal(freq_hz, pad_low_v, pad_high_v)` (`crowbar_pad/model/large_signal.py`). It drives the model's own network with a sine from 0 to 2 VDD by default and solves one period by harmonic balance, with each junction's charge and DC current at its instantaneous bias and the wells left floating, so their means settle on the swing's mean currents as the macro's do. It returns C_eff and G_eff of the fundamental, the shunt loss on a 50 Ohm line and the 2nd and 3rd harmonic currents. `compare(corner, freq_hz, measured_ceff_f)` in the same module gives `model_ceff_ff` and `ceff_error_pct` for a post script, and `python3 -m crowbar_pad.model.large_signal tt` prints the model's figures at the three band frequencies. Against runs of the extracted macro in the swing bench's set-up at every corner (`tests/cases/large_signal.csv`), the model's C_eff is within 0.7%.
+
 Two planted circuit faults are judged in `signoff/crowbar_pad.toml`, each a one-hunk patch of a leaf schematic, whose size the leaf's layout script reads, then drawn and extracted again. One types Dn's finger width as 9 um for 0.9 um, which fails the pad capacitance row (167.3 to 181.1 fF over the corners) and, in a scratch copy run with `signoff sim` at ss_hot, moved the model's pad capacitance from 69.9 to 180.8 fF. The other types the detector resistor 5 um wide for 0.5 um, which cuts the detector's time constant tenfold and fails the clamp gate hold.
 
 ## Contents
