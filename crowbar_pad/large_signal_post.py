@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from crowbar_pad.large_signal import MeasurementError, harmonics, read_window
+from crowbar_pad.model.large_signal import compare
 
 DATA = "large_signal.dat"
 PRINTED = ("ceff_ff", "geff_us", "shunt_loss_db", "h2_dbc", "h3_dbc", "h2_dbm", "h3_dbm", "v1_v", "i1_ma")
@@ -39,6 +40,19 @@ def main(argv=None):
     print(f"large_signal_post: {figures['periods']:.0f} periods at {freq_hz / 1e9:g} GHz", file=sys.stderr)
     for name in PRINTED:
         print(f"{name} = {figures[name]:.6g}")
+
+    # the model's C_eff over the same swing, for the model's own row
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        print("large_signal_post: error: SIGNOFF_CORNER is not set, so the model can't be compared", file=sys.stderr)
+        return 1
+    try:
+        model = compare(corner, freq_hz, figures["ceff_ff"] * 1e-15)
+    except (ValueError, OSError) as error:
+        print(f"large_signal_post: error: the model at {corner}: {error}", file=sys.stderr)
+        return 1
+    for name in ("model_ceff_ff", "ceff_error_pct"):
+        print(f"{name} = {model[name]:.6g}")
     return 0
 
 

@@ -1,6 +1,7 @@
 # Large-signal pad load measurement
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -30,9 +31,12 @@ def built(tmp_path_factory):
     return folder
 
 
-def post(*arguments):
+def post(*arguments, corner="tt"):
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_CORNER"}
+    if corner:
+        environment["SIGNOFF_CORNER"] = corner
     return subprocess.run([sys.executable, "-m", "crowbar_pad.large_signal_post", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+                          cwd=ROOT, capture_output=True, text=True, timeout=60, env=environment)
 
 
 def figures_of(stdout):
@@ -196,3 +200,18 @@ def test_deck_on_a_known_capacitor(tmp_path):
     print(f"90 fF through the deck: {figures}")
     assert figures["ceff_ff"] == pytest.approx(90.0, abs=0.1)
     assert figures["h2_dbc"] < -80 and figures["h3_dbc"] < -80
+
+
+def test_post_without_a_corner_fails(built):
+    result = post(built / "ls_linear_90ff.dat", corner=None)
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert "SIGNOFF_CORNER" in result.stderr
+
+
+def test_post_prints_the_model_beside_the_measurement(built):
+    result = post(built / "ls_linear_90ff.dat", corner="tt")
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    print(f"model against 90 fF: {figures['model_ceff_ff']:.2f} fF, {figures['ceff_error_pct']:.1f}%")
+    assert figures["ceff_error_pct"] == pytest.approx(abs(figures["model_ceff_ff"] / 90.0 - 1) * 100, rel=1e-4)

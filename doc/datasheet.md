@@ -151,6 +151,22 @@ The rule table comes from Magic's extraction of the core's GDS with a copy of th
 The capacitance row holds the pad at VDD, but the PA swings it from 0 to 2 VDD, where the string conducts near the top of the swing and its charge rises steeply. The bench `large_signal` feeds the pad at VDD through the PA's choke, as the swing row does, and drives it from 50 Ohm with a sine that takes the pad from 0 to 2 VDD. Over a whole number of periods in steady state it takes the fundamental and harmonic phasors of the pad voltage and of the macro's own pad current. C_eff = Im(I1/V1)/(2 pi f) is the capacitance that the PA's output match sees at the fundamental, G_eff = Re(I1/V1) its loss, and the shunt loss is what that admittance would cost on a matched 50 Ohm line. The second and third harmonic currents are given against the fundamental and as the power they would deliver into 50 Ohm. These figures have no limit in the specification. The project's own row `model_large_signal` holds the model's C_eff within 10% of the extracted macro's at every corner and frequency.
 
 <!-- large-signal table: written by make large_signal from the extracted macro -->
+Made by `make large_signal` from signoff sim signoff/crowbar_pad.toml large_signal --corner tt,ss_hot,ss_cold,ff_hot --at freq=3.1g,6.85g,10.6g, on the extracted macro in its wrapper. The model's C_eff comes from its own capacitance and leakage laws over the same swing.
+
+| Corner | f (GHz) | C_eff (fF) | model C_eff (fF) | model error (%) | G_eff (uS) | shunt loss (dB) | 2nd (dBc) | 3rd (dBc) | 2nd (dBm) | 3rd (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.1 | 60.69 | 60.60 | 0.15 | 14.0 | 0.0068 | -23.4 | -22.8 | -36.3 | -35.7 |
+| tt | 6.85 | 60.65 | 60.47 | 0.30 | 76.2 | 0.0349 | -23.4 | -23.7 | -29.4 | -29.7 |
+| tt | 10.6 | 60.48 | 60.27 | 0.36 | 179.7 | 0.0824 | -24.1 | -24.7 | -26.3 | -26.8 |
+| ss_hot | 3.1 | 63.87 | 63.82 | 0.08 | 17.9 | 0.0081 | -22.8 | -22.6 | -36.2 | -36.0 |
+| ss_hot | 6.85 | 63.70 | 63.65 | 0.08 | 95.7 | 0.0410 | -23.2 | -23.9 | -29.7 | -30.4 |
+| ss_hot | 10.6 | 63.39 | 63.36 | 0.04 | 224.8 | 0.0962 | -24.1 | -25.4 | -26.8 | -28.0 |
+| ss_cold | 3.1 | 58.80 | 58.89 | 0.15 | 12.6 | 0.0063 | -46.7 | -44.6 | -60.9 | -58.8 |
+| ss_cold | 6.85 | 58.67 | 58.78 | 0.18 | 73.4 | 0.0331 | -44.1 | -46.0 | -51.4 | -53.3 |
+| ss_cold | 10.6 | 58.48 | 58.59 | 0.19 | 177.6 | 0.0791 | -43.0 | -47.5 | -46.5 | -51.0 |
+| ff_hot | 3.1 | 75.99 | 75.65 | 0.44 | 66.7 | 0.0204 | -8.1 | -9.1 | -18.1 | -19.2 |
+| ff_hot | 6.85 | 75.63 | 75.05 | 0.78 | 217.9 | 0.0756 | -9.0 | -11.7 | -11.9 | -14.5 |
+| ff_hot | 10.6 | 74.85 | 74.36 | 0.65 | 400.9 | 0.1522 | -10.1 | -13.9 | -9.0 | -12.8 |
 <!-- end of large-signal table -->
 
 ![C_eff and harmonic currents over the swing](large_signal.png)
