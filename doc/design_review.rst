@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1, a review of the layout and model plan added L1 to L3, a review of the drawn core and the model added R3-1 to R3-8, and a review of the robust core added R4-1 and R4-2. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Results are from the extracted core unless they say otherwise.
+The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1, a review of the layout and model plan added L1 to L3, a review of the drawn core and the model added R3-1 to R3-8, and a review of the robust core added R4-1 to R4-5. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Results are from the extracted core unless they say otherwise.
 
 The design-review runs are Makefile targets (``make dr1`` and so on), and each records its printed result in ``runs/``.
 
@@ -139,4 +139,9 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - minor
      - The bench takes its largest step as a parameter, and ``make stress_step`` runs it at 20 and 5 ps at every corner and every tt sample, and at 2.5 ps at tt. The 5 ps figures are the converged ones. The bench keeps 20 ps, because each ringing run takes about six minutes and a 5 ps step would take CI past 30 minutes. No row changes its verdict.
      - ``runs/stress_step.txt``. Result: at 5 ps every run rings, and 2.5 ps agrees with 5 ps within 0.04% at tt. At 20 ps ff_hot and ss_hot agree within 2%, while tt, its 8 samples and ss_cold read a gate hold of 0.99997 against 0.972 to 0.975 and a pad peak 0.3 to 0.6% lower. The item stands in ``signoff/pending`` (``stress_ringing``).
+   * - R4-3
+     - The load over the full swing was not given. The PA swings the pad from 0 to 2 VDD, where the bias curve reads about 156 fF at tt and 296 fF at ff_hot, but only the small-signal load at VDD was reported.
+     - minor
+     - The bench ``large_signal`` drives the extracted macro from 0 to 2 VDD through the PA's choke at 3.1, 6.85 and 10.6 GHz and takes C_eff, G_eff, the shunt loss and the second and third harmonic currents over a whole number of periods. The model predicts the same from its own laws, and a row of the project's own holds its C_eff within 10%.
+     - ``tests/test_large_signal.py`` (known loads, swapped and flipped columns, broken windows and files), ``tests/test_model_large_signal.py`` and the row ``model_large_signal`` in ``signoff run signoff/crowbar_pad.toml``. Result (``make large_signal``): C_eff 58.5 to 76.0 fF over the corners, about the small-signal figure at VDD, with the second harmonic at -8 to -10 dBc at ff_hot and -23 to -47 dBc elsewhere. The model is within 0.04 to 0.78%. Dn's depletion charge doubled is caught at ss_hot and ss_cold and missed at tt and ff_hot, which are listed misses.
 

@@ -209,7 +209,7 @@ The Python package `crowbar_pad.model` gives the macro's model at each corner, f
 >>> from crowbar_pad.model import load
 >>> model = load("tt")
 >>> model.pad_capacitance(1.2, 6e9)
-array([6.62518984e-14])
+array([5.98377103e-14])
 >>> model.well_bias(1.2)
 (1.1739023266845958, 1.163647842530245)
 >>> model.standby_current(55)
@@ -220,6 +220,7 @@ array([6.62518984e-14])
 |---|---|---|
 | `pad_capacitance(pad_v, freq_hz)`, `pad_admittance(pad_v, freq_hz)` | F, S | pad 0 to 2 VDD, 0.1 to 10.6 GHz, at the corner's temperature |
 | `well_bias(pad_v)` | W1, W2 (V) | pad 0 to 2 VDD |
+| `large_signal(freq_hz, pad_low_v=0, pad_high_v=2 VDD)` | C_eff (F), G_eff (S), shunt loss (dB), harmonic currents (A, dBc, dBm) over the swing, with the wells' means | 0.1 to 10.6 GHz, pad within 0 to 2 VDD |
 | `standby_current(temp_c)`, `swing_current(temp_c)` | A | -40 to 85 C |
 | `detector_tau()`, `gate_hold()` | s | |
 | `gate_lag(ramp=None)` | s | ramp top 1 to 2.5 V |

@@ -156,3 +156,6 @@ Since the leaves carry their layout in `signoff/crowbar_pad.toml`, `make dr1` st
 
 ### Stress figures that depend on the time step
 `stress_ps` was run at its 20 ps step and at 5 ps at every corner and every tt mismatch sample, and at 2.5 ps at tt (`make stress_step`, `runs/stress_step.txt`). At 5 ps the pad and the PA cascode ring at every corner, at about 84 GHz, where at 20 ps only ff_hot rings, and the 2.5 ps run matches the 5 ps one within 0.04%. The 20 ps gate hold is 0.99997 at tt, its samples and ss_cold against 0.972 to 0.975 at 5 ps, 2.5 to 2.9% apart, and the pad peak is 0.3 to 0.6% lower. The bench was given a 5 ps step, and one `signoff run signoff/crowbar_pad.toml` then spent 820 s on its rows, with the planted faults' stress runs still to come, because every ringing run takes about six minutes. That would take CI past 30 minutes, so the bench keeps 20 ps and the dependence stays pending. No row changes its verdict at 5 ps.
+
+### Large-signal row blind to Dn's depletion charge at tt and ff_hot
+With Dn's depletion charge doubled in the model, its C_eff over the 0 to 2 VDD swing moves 9.4 to 9.9% from the extracted macro at tt and 6.6 to 7.0% at ff_hot, inside the project's 10% row (`tests/test_model_large_signal.py`, against `make large_signal`). Dn's depletion charge is about a tenth of the load, and at ff_hot the string's forward charge raises the load to 75 fF. The same wrong law is caught at ss_hot and ss_cold (10.1 to 11.3%). The six cases stay in the test file as listed misses, and the row is not tightened, because its 10% is the project's stated bound.
