@@ -143,5 +143,5 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - The load over the full swing was not given. The PA swings the pad from 0 to 2 VDD, where the bias curve reads about 156 fF at tt and 296 fF at ff_hot, but only the small-signal load at VDD was reported.
      - minor
      - The bench ``large_signal`` drives the extracted macro from 0 to 2 VDD through the PA's choke at 3.1, 6.85 and 10.6 GHz and takes C_eff, G_eff, the shunt loss and the second and third harmonic currents over a whole number of periods. The model predicts the same from its own laws, and a row of the project's own holds its C_eff within 10%.
-     - ``tests/test_large_signal.py`` (known loads, swapped and flipped columns, broken windows and files), ``tests/test_model_large_signal.py`` and the row ``model_large_signal`` in ``signoff run signoff/crowbar_pad.toml``. Result (``make large_signal``): C_eff 58.5 to 76.0 fF over the corners, about the small-signal figure at VDD, with the second harmonic at -8 to -10 dBc at ff_hot and -23 to -47 dBc elsewhere. The model is within 0.04 to 0.78%. Dn's depletion charge doubled is caught at ss_hot and ss_cold and missed at tt and ff_hot, which are listed misses.
+     - ``tests/test_large_signal.py`` (known loads, swapped and flipped columns, broken windows and files), ``tests/test_model_large_signal.py`` and the row ``model_large_signal`` in ``signoff run signoff/crowbar_pad.toml``. Result (``make large_signal``): C_eff 58.5 to 63.9 fF at tt, ss_hot and ss_cold, close to the small-signal figure at VDD, and 74.8 to 76.0 fF at ff_hot, where the string conducts at the top of the swing, with the second harmonic at -8 to -10 dBc at ff_hot and -23 to -47 dBc elsewhere. The model is within 0.04 to 0.78%. Dn's depletion charge doubled is caught at ss_hot and ss_cold and missed at tt and ff_hot, which are listed misses.
 
