@@ -25,7 +25,7 @@ CORNER_LIST := $(subst $(space),$(comma),$(strip $(CORNERS)))
 RECORDS := dr1 dr2 dr3 dr4 dr7 l2 bound clamp_release
 ATTEMPTS := ps_attempt_1 ps_attempt_2 ps_attempt_3
 
-.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current pad_load stress_step stress_time
+.PHONY: all packages netlists layout extracted test signoff results clean review $(RECORDS) crossings model tlp held_current lef rail_stress kit_compare touchstone powerup_record plots ps_attempts $(ATTEMPTS) antenna routes kit_io_current pad_load stress_step stress_time
 
 all: netlists layout extracted
 
@@ -70,7 +70,21 @@ $(CORE): layout/crowbar_pad_core.tcl layout/shapes.tcl layout/rules.tcl layout/g
 	@$(MAGIC) $< </dev/null >build/layout/crowbar_pad_core.log 2>&1 || { cat build/layout/crowbar_pad_core.log; exit 1; }
 	@python3 layout/gds_fix.py build/layout/crowbar_pad_core.raw.gds $@
 
-layout: $(CORE)
+# the core's abstract, with pins on their labelled metals
+LEF := build/lef/crowbar_pad_core.lef
+
+$(LEF): layout/lef.tcl $(CORE)
+	@mkdir -p build/lef
+	@echo "writing the core's LEF"
+	@$(MAGIC) $< </dev/null >build/lef/crowbar_pad_core.log 2>&1 || { cat build/lef/crowbar_pad_core.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no LEF for crowbar_pad_core"; cat build/lef/crowbar_pad_core.log; exit 1; }
+
+layout: $(CORE) $(LEF)
+
+# Renew the committed abstract, which signoff compares with the one just built.
+lef: $(LEF)
+	@mkdir -p views
+	cp $(LEF) views/crowbar_pad_core.lef
 
 # Merge the parallel fingers of Magic's extraction, which the locked rows
 # simulate. One PSP instance a finger is too slow for the stress runs.
@@ -215,16 +229,20 @@ TLP_MODES_macro := 1 2 3 4
 TLP_MODES_kit := 1 2 3 4
 TLP_MODES_macro_no_pa := 1
 TLP_MODES_kit_no_pa := 1
-TLP_AMPLITUDES_macro_1 := 5,10,20,30,40,50,60,70,75,77
-TLP_AMPLITUDES_macro_2 := 10,20,30,40,50,60,70,80,90,95
-TLP_AMPLITUDES_macro_3 := 5,10,20,30,40,50,60,65,70
-TLP_AMPLITUDES_macro_4 := 5,10,20,30,40,50,60,65,70
-TLP_AMPLITUDES_kit_1 := 5,10,20,30,40,50,55,60,65,70
-TLP_AMPLITUDES_kit_2 := 5,10,20,30,40,50,55,60,65,70
-TLP_AMPLITUDES_kit_3 := 5,10,20,30,40,50,55,60,65,70
-TLP_AMPLITUDES_kit_4 := 5,10,20,30,40,50,55,60,65,70
-TLP_AMPLITUDES_macro_no_pa_1 := 10,20,30,40,50,60,70,80,90,100
-TLP_AMPLITUDES_kit_no_pa_1 := 5,10,20,30,40,50,55,60,65,70
+# Each list holds a fine grid around the line amplitude at which the pad first
+# reaches 7 V at tt and ss_hot, for make held_current, beside the coarse
+# points that reach toward 1 A.
+TLP_FINE_LOW := 5,6,7,7.5,7.6,7.7,7.8,7.9,8,8.1,8.2,8.3,8.4,8.5,8.6,8.7,8.8,8.9,9,9.1,9.2,9.5
+TLP_AMPLITUDES_macro_1 := $(TLP_FINE_LOW),10,20,30,40,50,60,70,75,77
+TLP_AMPLITUDES_macro_2 := $(TLP_FINE_LOW),10,20,30,40,50,60,70,80,90,95
+TLP_AMPLITUDES_macro_3 := 5,10,15,16,16.5,17,17.5,18,18.5,19,19.5,20,20.5,21,21.5,22,30,40,50,60,65,70
+TLP_AMPLITUDES_macro_4 := 5,10,14,14.5,15,15.5,16,16.5,17,17.5,18,18.5,19,19.5,20,30,40,50,60,65,70
+TLP_AMPLITUDES_kit_1 := 5,10,20,30,33,34,35,36,37,38,39,40,50,55,60,65,70
+TLP_AMPLITUDES_kit_2 := 5,10,20,30,40,41,42,43,44,45,46,50,55,60,65,70
+TLP_AMPLITUDES_kit_3 := 5,10,20,30,40,50,55,60,64,65,66,67,68,69,70
+TLP_AMPLITUDES_kit_4 := 5,10,20,30,40,50,51,52,53,54,55,56,57,60,65,70
+TLP_AMPLITUDES_macro_no_pa_1 := $(TLP_FINE_LOW),10,20,30,40,50,60,70,80,90,100
+TLP_AMPLITUDES_kit_no_pa_1 := 5,10,20,30,33,34,35,36,37,38,39,40,50,55,60,65,70
 
 # Sweep one variant at one corner, one signoff call a mode. A failed run is
 # kept, and the record lists what stopped it.
@@ -244,6 +262,13 @@ tlp_sweep = \
 tlp: netlists extracted
 	@mkdir -p runs build/sweeps
 	@$(foreach corner,$(TLP_CORNERS),$(foreach variant,$(TLP_VARIANTS),$(call tlp_sweep,$(variant),$(corner))))
+
+# Current at which the pad first reaches 7 V in each TLP-style record, into
+# the datasheet. It reads the records of make tlp and fails on a crossing
+# that is undecided or bracketed wider than 5%.
+held_current:
+	python3 -m crowbar_pad.held_current doc/datasheet.md --runs runs \
+	  --corners $(subst $(space),$(comma),$(strip $(TLP_CORNERS))) --record runs/held_current.txt
 
 # VDD pulsed against VSS at 0.5 and 1 A, macro and kit pair
 rail_stress: netlists extracted

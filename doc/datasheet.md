@@ -206,6 +206,18 @@ An input outside its range raises `ValueError` with the range in its message, fo
 
 The stress figures are circuit-level estimates. The kit's device models have no snapback, no self-heating and no well PNP, so a real pad will differ, and no figure here is a qualification result. Every stress bench drives the pad from a 50 Ohm line with 10 ns edges and a 100 ns flat top, leaves the unstressed rail unpowered on 20 pF, and keeps the PA's cascode on the pad with its gate on VDD through the kit's rppd resistor (0.5 by 20 um) and its source on VSS. The benches print the PA's current, because it carries much of the pulse.
 
+<!-- held-current table: written by make held_current from the TLP-style records -->
+The table gives the line current at which the pad first reaches 7 V late in the pulse, with the human-body-model voltage that drives the same peak current through 1.5 kOhm in parentheses. `make held_current` interpolates it linearly in the records of `make tlp` between the last run below the level and the first at or above it, taking the runs in order of current. The macro's figures come from its extracted core and the kit pair's from the kit's cards, with the same trigger and clamp. The model caveats above apply, so the HBM figure is an estimate and not a rating (`runs/held_current.txt`).
+
+| Mode | Macro, tt | Macro, ss_hot | Kit diodes, tt | Kit diodes, ss_hot |
+|---|---|---|---|---|
+| positive to VSS, PA on the pad | 32.8 mA (49.2 V) | 29.8 mA (44.7 V) | 609 mA (913 V) | 596 mA (895 V) |
+| positive to VDD, PA on the pad | 34.2 mA (51.3 V) | 33.9 mA (50.9 V) | 717 mA (1080 V) | 721 mA (1080 V) |
+| negative to VSS, PA on the pad | 264 mA (396 V) | 233 mA (350 V) | 1230 mA (1840 V) | 1200 mA (1800 V) |
+| negative to VDD, PA on the pad | 225 mA (337 V) | 198 mA (297 V) | 958 mA (1440 V) | 910 mA (1370 V) |
+| positive to VSS, no PA | 29.7 mA (44.6 V) | 29.5 mA (44.2 V) | 587 mA (881 V) | 577 mA (865 V) |
+<!-- end of held-current table -->
+
 ![TLP-style I-V curves](tlp_iv.png)
 
 The I-V curves come from `make tlp` on the extracted core at tt and ss_hot, with the pad's voltage and current averaged from 80 to 100 ns into the flat top. The same sweeps with the kit's pad diodes in place of the macro are drawn beside them.
