@@ -144,4 +144,14 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - minor
      - The bench ``large_signal`` drives the extracted macro from 0 to 2 VDD through the PA's choke at 3.1, 6.85 and 10.6 GHz and takes C_eff, G_eff, the shunt loss and the second and third harmonic currents over a whole number of periods. The model predicts the same from its own laws, and a row of the project's own holds its C_eff within 10%.
      - ``tests/test_large_signal.py`` (known loads, swapped and flipped columns, broken windows and files), ``tests/test_model_large_signal.py`` and the row ``model_large_signal`` in ``signoff run signoff/crowbar_pad.toml``. Result (``make large_signal``): C_eff 58.5 to 63.9 fF at tt, ss_hot and ss_cold, close to the small-signal figure at VDD, and 74.8 to 76.0 fF at ff_hot, where the string conducts at the top of the swing, with the second harmonic at -8 to -10 dBc at ff_hot and -23 to -47 dBc elsewhere. The model is within 0.04 to 0.78%. Dn's depletion charge doubled is caught at ss_hot and ss_cold and missed at tt and ff_hot, which are listed misses.
+   * - R4-4
+     - The datasheet did not say what current the macro holds to 7 V. In the TLP-style records the pad passed 7 V near 40 mA in the positive-to-VSS mode, where the kit's 2 kV pair holds 7 V to about 0.6 A, and a reader saw only the 1 A figures.
+     - minor
+     - The sweeps take fine line amplitudes around each 7 V crossing, and ``make held_current`` interpolates the current at which the pad first reaches 7 V in every mode, for the macro and the kit pair, with and without the PA, at tt and ss_hot. The table opens the datasheet's ESD section, with the human-body-model voltage of the same peak current as an estimate.
+     - ``tests/test_held_current.py`` (a known crossing, unequal curves in both orders, a curve that never reaches 7 V, failed runs between the brackets, garbled and missing records) and ``runs/held_current.txt``. Result: 29.5 to 34.2 mA in the positive modes and 198 to 264 mA in the negative modes for the macro, 577 to 1230 mA for the kit pair, every crossing bracketed within 3.4%.
+   * - R4-5
+     - The core had no abstract, and ``signoff`` reported that no block is handed over with a LEF.
+     - minor
+     - ``make lef`` writes the core's abstract with Magic, with the pins on their metals and obstructions over all other metal, and the committed copy in ``views/`` is compared with the one built from the layout.
+     - ``signoff run signoff/crowbar_pad_core.toml``, checks lef and rebuilt, and ``tests/test_lef.py``. Result: both pass, 184.62 by 83.10 um with six pins.
 

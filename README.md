@@ -61,7 +61,7 @@ make signoff
 
 Both netlist the xschem leaves into `build/`, draw the layout into `build/layout/` and write the extracted core into `build/merged/` first. `make signoff` runs `signoff run` on every configuration in `signoff/` and fails unless the last line of each is `SIGNOFF PASS` or `SIGNOFF OPEN`. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list in `signoff/pending`, which also lists every part of the specification not built yet. After a sign-off, `make results` writes the datasheet's results table from the report of `signoff/crowbar_pad.toml`. `.ci/run` installs the packages, builds from source, runs the tests and the sign-off and prints the pending list.
 
-While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. The model against the extracted macro is `make model`, the clamp's release is `make clamp_release`, and the stress-level sweeps and records are `make tlp`, `make rail_stress`, `make kit_compare` and `make powerup_record`, which run outside CI. Each records what it printed in `runs/`. `make plots` draws the datasheet's pictures from those records, and `make touchstone` writes the extracted macro's one-port views into `build/views/`. `make antenna` runs the kit's antenna deck on the core, `make routes` writes the route table into the datasheet from the GDS current check, `make pad_load` writes the datasheet's pad-load tables from the extracted core (about 3 minutes), `make stress_step` runs the stress bench at three time steps into `runs/stress_step.txt` (about 40 minutes), `make stress_time` times the stress bench on the merged netlist and on Magic's own, `make large_signal` records the load over the swing at every corner and frequency into `runs/large_signal.csv` and the datasheet, `make kit_io_current` measures the via limit on the kit's IO cell, and `make ps_attempts` reruns the three recorded stress attempts into `runs/ps_attempt_1.txt` to `runs/ps_attempt_3.txt`.
+While designing, run one bench at one corner with `signoff sim signoff/crowbar_pad.toml BENCH --corner tt`. Note that `--corner` also runs the eight mismatch samples of any row that has them. The design-review runs are `make dr1`, `make dr2`, `make dr3`, `make dr4`, `make dr7` and `make l2`, the string bound is `make bound` and the corner crossings are `make crossings`. The model against the extracted macro is `make model`, the clamp's release is `make clamp_release`, and the stress-level sweeps and records are `make tlp`, `make rail_stress`, `make kit_compare` and `make powerup_record`, which run outside CI. Each records what it printed in `runs/`. `make plots` draws the datasheet's pictures from those records, and `make touchstone` writes the extracted macro's one-port views into `build/views/`. `make antenna` runs the kit's antenna deck on the core, `make routes` writes the route table into the datasheet from the GDS current check, `make pad_load` writes the datasheet's pad-load tables from the extracted core (about 3 minutes), `make stress_step` runs the stress bench at three time steps into `runs/stress_step.txt` (about 40 minutes), `make stress_time` times the stress bench on the merged netlist and on Magic's own, `make held_current` writes the current held at 7 V from the TLP-style records into the datasheet, `make lef` renews the committed abstract `views/crowbar_pad_core.lef`, `make large_signal` records the load over the swing at every corner and frequency into `runs/large_signal.csv` and the datasheet, `make kit_io_current` measures the via limit on the kit's IO cell, and `make ps_attempts` reruns the three recorded stress attempts into `runs/ps_attempt_1.txt` to `runs/ps_attempt_3.txt`.
 
 The crossings of the specification's ranges (slow and cold, ff at 85 C and 1.08 V, ff devices with wcs passives at -40 C and ss devices with bcs passives at 85 C) were run with `make crossings` on the redrawn, extracted core. Every block works there, and every row that applies there is met (`runs/crossings.txt`). The largest power-up peak, 17.0 uA, is at ff devices with wcs passives, 85 C.
 

@@ -20,7 +20,20 @@ W1, W2 and GATE are ports of the core so that the wrapper can hang the well junc
 
 ## Placing it on the pad
 
-The core is 185 by 83 um (15,335 um2). Place it beside the bond pad, so that the bus from the bond pad to the PAD pin is short and runs on the top metals. Every figure assumes 0.5 Ohm for this bus and 0.2 Ohm from the supply rail to the VDD pin, as the wrapper `spice/crowbar_pad.spice` holds them. A longer or narrower feed adds capacitance at the pad and raises the pad voltage during a stress. Draw the bond-pad bus and the VDD and VSS feeds to the current rule below, for 1 A.
+The core is 184.62 by 83.10 um (15,335 um2). Its abstract is `views/crowbar_pad_core.lef`, which `make lef` writes from the drawn core with Magic, and `signoff run signoff/crowbar_pad_core.toml` checks it against the layout and against a copy built again. The abstract's origin is the core's lower-left corner, 4.64 um left of the cell's own origin, and each pin covers its net's whole metal on the pin's level, so it is larger than the labelled rectangle in the table above.
+
+| Pin | Metal | Lower left (um) | Upper right (um) | Connect it to |
+|---|---|---|---|---|
+| PAD | TopMetal2 | 9.74, 62.29 | 33.24, 70.40 | the bond-pad bus |
+| VDD | TopMetal1 | 95.64, 0.00 | 99.64, 65.31 | the core supply, from the bottom edge |
+| VSS | TopMetal1 | 0.00, 40.00 | 4.00, 50.00 | ground, from the left edge |
+| W1 | TopMetal1 | 33.30, 37.00 | 61.70, 39.30 | nothing |
+| W2 | TopMetal1 | 63.62, 62.51 | 92.02, 64.81 | nothing |
+| GATE | Metal5 | 5.44, 14.90 | 92.84, 18.10 | nothing |
+
+The abstract obstructs Metal1 to Metal5 and TopMetal1 over the whole core, except a ring about 1.64 um wide around each TopMetal1 pin and 0.21 um at the ends of GATE, which Magic leaves for reaching the pins. TopMetal2 carries only the PAD pin, so a router may cross the core on TopMetal2. Note that the pad capacitance was extracted with nothing above the core, and a TopMetal2 route over the pad plate or the string adds pad load that no figure here includes. Keep TopMetal2 off the core, or extract it again with the route in place.
+
+Place the core beside the bond pad, so that the bus from the bond pad to the PAD pin is short and runs on the top metals. Every figure assumes 0.5 Ohm for this bus and 0.2 Ohm from the supply rail to the VDD pin, as the wrapper `spice/crowbar_pad.spice` holds them. A longer or narrower feed adds capacitance at the pad and raises the pad voltage during a stress. Draw the bond-pad bus and the VDD and VSS feeds to the current rule below, for 1 A.
 
 To simulate your PA with the macro, include `spice/crowbar_pad_core.spice` (or the extracted core, `build/merged/crowbar_pad_core.spice` after `make extracted`) and then `spice/crowbar_pad.spice`, and instantiate `crowbar_pad PAD VDD VSS`. The wrapper also holds the three n-well junctions to the substrate, which the core's netlist can't carry. In an xschem testbench, add the project's `xschem/` folder to `XSCHEM_LIBRARY_PATH` and place `crowbar_pad.sym`. Its netlist includes the wrapper and the extracted core by their paths in this project, so run `make extracted` first, and include the kit's models in your testbench as usual (`tests/test_symbol.py` netlists such a testbench).
 
@@ -350,7 +363,8 @@ Inside the cells, each string-diode drain is lifted at mid-finger by its own sta
 | Command | Makes |
 |---|---|
 | `make model` | the model against the extracted macro at each corner, `runs/model.txt`, its fits in `runs/model_fits.txt` and the CSV tables of the capacitance and leakage plots |
-| `make tlp` | the TLP-style sweeps, `runs/tlp_*.csv` (about 11 minutes) |
+| `make tlp` | the TLP-style sweeps, `runs/tlp_*.csv` (about 31 minutes) |
+| `make held_current` | the current held at 7 V in section "ESD behaviour", `runs/held_current.txt`, after `make tlp` |
 | `make rail_stress` | the clamp's rail stress, `runs/rail_stress.csv` |
 | `make clamp_release` | the clamp's release with VDD held, `runs/clamp_release.txt` |
 | `make kit_compare` | the comparison with the kit's diodes, after `make tlp` |
@@ -358,6 +372,8 @@ Inside the cells, each string-diode drain is lifted at mid-finger by its own sta
 | `make results` | the results table of this datasheet, from the report of the last `signoff run signoff/crowbar_pad.toml` |
 | `make plots` | every picture in this datasheet, from the records in `runs/` and the drawn core |
 | `make touchstone` | the one-port views in `build/views/` |
+| `make large_signal` | the load over the swing in section "Load over the swing", `runs/large_signal.csv` |
+| `make lef` | the core's abstract, `views/crowbar_pad_core.lef` |
 | `make pad_load` | the pad-load tables of this datasheet, from the extracted core (about 3 minutes) |
 | `make stress_step` | the stress bench at 20, 5 and 2.5 ps of largest time step, `runs/stress_step.txt` (about 40 minutes) |
 | `make stress_time` | the stress bench's time on the merged netlist and on Magic's own, `runs/stress_ps_extracted_time.txt` |
