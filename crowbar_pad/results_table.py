@@ -32,6 +32,7 @@ ROWS = {
     "model_cap": "model pad capacitance against the extracted macro",
     "model_bias": "model pad capacitance over the pad bias (project row)",
     "model_real": "model Re(Y11) at the pad (project row)",
+    "model_large_signal": "model C_eff over the 0 to 2 VDD swing (project row)",
     "pad_cap_stretch": "pad capacitance, stretch",
     "pd_peak": "peak pad voltage, positive to VDD, 1 A, stretch",
     "ns_peak": "peak pad voltage, negative to VSS, 1 A, stretch",
