@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from crowbar_pad import markers
+from crowbar_pad.merge_fingers import number
 from crowbar_pad.records import RecordError, _figures_of, _parameters, _run_folders, _write_csv
 
 START = "<!-- large-signal table: written by make large_signal from the extracted macro -->"
@@ -15,15 +16,6 @@ FIGURES = ["ceff_ff", "model_ceff_ff", "ceff_error_pct", "geff_us", "shunt_loss_
 COLUMNS = ["corner", "freq_ghz"] + FIGURES
 
 
-def _gigahertz(text):
-    scale = {"g": 1.0, "meg": 1e-3}
-    value = text.strip().lower()
-    for suffix, factor in scale.items():
-        if value.endswith(suffix):
-            return float(value[:-len(suffix)]) * factor
-    return float(value) / 1e9
-
-
 def collect(outs):
     """One row a run of bench large_signal, in corner and frequency order."""
     rows = []
@@ -32,7 +24,7 @@ def collect(outs):
         if "freq" not in parameters:
             raise RecordError(f"{folder}: run.sp sets no freq")
         try:
-            freq_ghz = _gigahertz(parameters["freq"])
+            freq_ghz = number(parameters["freq"].strip()) / 1e9
         except ValueError:
             raise RecordError(f"{folder}: freq '{parameters['freq']}' is not a frequency") from None
         figures = _figures_of(folder, FIGURES)

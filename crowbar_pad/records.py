@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from crowbar_pad.merge_fingers import number
+
 MODES = {1: "ps", 2: "pd", 3: "ns", 4: "nd"}
 MODE_NAMES = {"ps": "positive to VSS", "pd": "positive to VDD",
               "ns": "negative to VSS", "nd": "negative to VDD"}
@@ -381,12 +383,8 @@ STEP_FIGURES = ["pad_peak_v", "gate_hold_ratio"]
 
 def _seconds_of(value):
     """A time step as ngspice writes it (20p, 5e-12) in seconds."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
-    text = value.strip().lower()
     try:
-        if text and text[-1] in scale:
-            return float(text[:-1]) * scale[text[-1]]
-        return float(text)
+        return number(value.strip())
     except ValueError:
         raise RecordError(f"max_step '{value}' is not a time") from None
 
@@ -444,14 +442,14 @@ def command_step(arguments):
              f"at its finest step, and agreement is judged within {arguments.limit_pct:g}% of that run's figures.",
              "",
              f"{'run':<14}{'step ps':>8}{'pad_peak_v':>12}{'gate_hold':>11}{'time points':>13}{'seconds':>9}  verdict"]
-    for pair in pairs:
+    for index, pair in enumerate(pairs):
         if pair["agree"] is None:
             verdict = "  not compared, a run failed"
         else:
             spread = ", ".join(f"{name} {value:.2f}%" for name, value in pair["deviation_pct"].items())
             verdict = f"  {'agrees' if pair['agree'] else 'differs'} ({spread})"
         lines.append(_step_line(pair["coarse"], verdict))
-        if pair is [other for other in pairs if other["corner"] == pair["corner"]][-1]:
+        if index + 1 == len(pairs) or pairs[index + 1]["corner"] != pair["corner"]:
             lines.append(_step_line(pair["fine"], "  finest"))
 
     # the largest step at which every run agrees with its finest
@@ -509,7 +507,7 @@ def main(argv=None):
     compare.add_argument("--runs", default="runs")
     compare.set_defaults(run=command_compare)
 
-    step = commands.add_parser("step", help="the stress run at two time steps")
+    step = commands.add_parser("step", help="the stress run at several largest time steps")
     step.add_argument("output")
     step.add_argument("outs", nargs="+", help="signoff sim --out folders of bench stress_ps")
     step.add_argument("--limit-pct", type=float, default=2.0)

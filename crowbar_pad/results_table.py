@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from crowbar_pad import markers
+
 START = "<!-- results table: written by make results from the last sign-off report -->"
 END = "<!-- end of results table -->"
 COMMAND = "signoff run signoff/crowbar_pad.toml"
@@ -241,10 +243,10 @@ def block(report, measured, corners, commit):
 
 
 def insert(text, generated):
-    pattern = re.compile(re.escape(START) + r"\n.*?" + re.escape(END), re.S)
-    if len(pattern.findall(text)) != 1:
-        raise ResultsError("the document must hold exactly one results block between its markers")
-    return pattern.sub(lambda _: f"{START}\n{generated.rstrip()}\n{END}", text)
+    try:
+        return markers.insert(text, START, END, generated, "results")
+    except ValueError as error:
+        raise ResultsError(str(error)) from None
 
 
 def main(argv=None):
