@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1, a review of the layout and model plan added L1 to L3, a review of the drawn core and the model added R3-1 to R3-8, and a review of the robust core added R4-1 to R4-5. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Results are from the extracted core unless they say otherwise.
+The plan was reviewed before design work began. The reviewers worked concrete cases through it by hand, from the kit's model cards and the PSP source, and reported only faults that they could show. A second review of the plan and the specification added case R2-1, a review of the layout and model plan added L1 to L3, a review of the drawn core and the model added R3-1 to R3-8, and a review of the robust core added R4-1 to R4-6. The table keeps each failing case, its severity, the fix or the reason for none, and the test or run that covers it, with its result. Results are from the extracted core unless they say otherwise.
 
 The design-review runs are Makefile targets (``make dr1`` and so on), and each records its printed result in ``runs/``.
 
@@ -154,4 +154,8 @@ The design-review runs are Makefile targets (``make dr1`` and so on), and each r
      - minor
      - ``make lef`` writes the core's abstract with Magic, with the pins on their metals and obstructions over all other metal, and the committed copy in ``views/`` is compared with the one built from the layout.
      - ``signoff run signoff/crowbar_pad_core.toml``, checks lef and rebuilt, and ``tests/test_lef.py``. Result: both pass, 184.62 by 83.10 um with six pins.
-
+   * - R4-6
+     - The datasheet gave an earlier drawing's pad load, and stated the release, supply ramp and protection beyond the conditions they were run at.
+     - minor
+     - Each statement now names its conditions.
+     - Figures from the results table and ``clamp_release``.

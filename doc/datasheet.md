@@ -1,6 +1,6 @@
 # crowbar-pad datasheet
 
-crowbar-pad is the ESD protection for the UWB transmitter output pad on IHP SG13G2. You place it between the bond pad and the PA's output, and it adds 65.2 to 70.0 fF to the pad from 3.1 to 10.6 GHz on the extracted layout, against a limit of 90 fF. A string of three p+/n-well diodes carries positive stress from the pad to VDD, where an RC-triggered NMOS clamp takes it to VSS, and an n+/p-substrate diode takes negative stress from VSS. The macro has no logic and no control pins. It holds the pad's 0 to 2 VDD swing with a mean pad current of 8.1 uA at ff, 85 C.
+crowbar-pad is the ESD protection for the UWB transmitter output pad on IHP SG13G2. You place it between the bond pad and the PA's output, and it adds 58.7 to 63.6 fF to the pad on the extracted layout, the largest value from 3.1 to 10.6 GHz at ff_hot and at ss_hot (section "Results"), against a limit of 90 fF. A string of three p+/n-well diodes carries positive stress from the pad to VDD, where an RC-triggered NMOS clamp takes it to VSS, and an n+/p-substrate diode takes negative stress from VSS. The macro has no logic and no control pins. It holds the pad's 0 to 2 VDD swing with a mean pad current of 8.1 uA at ff, 85 C.
 
 Every figure here names the run that made it. "Extracted" figures come from the drawn core, extracted with capacitance only, inside its wrapper. "Model" figures come from the Python model `crowbar_pad/model/`, whose parameters are fitted at each corner to block runs of the extracted core.
 
@@ -47,7 +47,9 @@ To match the PA to the pad, run `make touchstone`. It writes the extracted macro
 | Temperature | -40 to 85 C |
 | Pad DC level | VDD, through the PA's choke |
 | Pad swing | 0 to 2 VDD at 3.1 to 10.6 GHz |
-| Supply ramp | 10 us or slower, from 0 V |
+| Supply ramp | linear from 0 V to VDD, 10 us or longer, and at no point steeper than VDD in 10 us |
+
+The power-up row is judged on a linear ramp. A supply that settles like an RC, 10% to 90% in 10 us, is steeper at its start, and at ff devices with wcs passives, at 85 C and at -40 C, it draws more clamp current than the power-up row allows.
 
 The clamp and the trigger are thin-oxide devices, rated 1.6 V. During a stress the rail can rise above this (1.76 V at 1 A at ss_hot in `make rail_stress`). This is a transient assumption, and no figure here covers the devices' reliability.
 
@@ -213,7 +215,7 @@ The model's turn-on figures and the runs of the extracted core that check them c
 | clamp on-resistance at the corner's VDD, model / block run (Ohm) | 1.56 / 1.57 | 2.44 / 2.47 | 2.24 / 2.28 | 1.24 / 1.24 |
 | clamp on-resistance at a 1.8 V gate, model / block run (Ohm) | 1.04 / 1.03 | 1.41 / 1.40 | 1.17 / 1.15 | 0.96 / 0.95 |
 
-The gate lag runs from the rail passing 1 V, on a 6 V/ns ramp through 1 Ohm onto 20 pF from a cold start, until GATE stays within 0.3 V of the rail. The trigger has no latch, so with VDD held at its supply the clamp turns off within 0.25 to 0.69 us after an event.
+The gate lag runs from the rail passing 1 V, on a 6 V/ns ramp through 1 Ohm onto 20 pF from a cold start, until GATE stays within 0.3 V of the rail. The trigger has no latch. On the `clamp_release` deck, the supply rises from 0 V to VDD in 1 ns through 1.2 Ohm (the wrapper's 0.2 Ohm included) with no inductance, and that edge fires the clamp. GATE then falls through half the supply for the last time 0.25 to 0.69 us after the edge. Through a supply with bond-wire inductance the clamp fires again and again as it lets go: as GATE falls, the rail rises through the supply's impedance, which lifts the first inverter's threshold above the detector again, and the rail rings well above the thin-oxide rating before it settles.
 
 ## Using the model
 
@@ -244,7 +246,7 @@ An input outside its range raises `ValueError` with the range in its message, fo
 
 ## ESD behaviour
 
-The stress figures are circuit-level estimates. The kit's device models have no snapback, no self-heating and no well PNP, so a real pad will differ, and no figure here is a qualification result. Every stress bench drives the pad from a 50 Ohm line with 10 ns edges and a 100 ns flat top, leaves the unstressed rail unpowered on 20 pF, and keeps the PA's cascode on the pad with its gate on VDD through the kit's rppd resistor (0.5 by 20 um) and its source on VSS. The benches print the PA's current, because it carries much of the pulse.
+The stress figures are circuit-level estimates. The kit's device models have no snapback, no self-heating and no well PNP, so a real pad will differ, and no figure here is a qualification result. Every stress bench drives the pad from a 50 Ohm line with 10 ns edges and a 100 ns flat top, leaves the unstressed rail unpowered on 20 pF, and keeps the PA's cascode on the pad with its gate on VDD through the kit's rppd resistor (0.5 by 20 um) and its source on VSS. The protection therefore covers an unpowered chip. On a powered chip the detector node sits at VDD, so the first inverter flips only once the rail is well above the detector node: the clamp fires late or not at all during a rail event, and the rail rises far above the thin-oxide rating. No figure here covers a powered chip. The benches print the PA's current, because it carries much of the pulse.
 
 <!-- held-current table: written by make held_current from the TLP-style records -->
 The table gives the line current at which the pad first reaches 7 V late in the pulse, with the human-body-model voltage that drives the same peak current through 1.5 kOhm in parentheses. `make held_current` interpolates it linearly in the records of `make tlp` between the last run below the level and the first at or above it, taking the runs in order of current. The macro's figures come from its extracted core and the kit pair's from the kit's cards, with the same trigger and clamp. The model caveats above apply, so the HBM figure is an estimate and not a rating (`runs/held_current.txt`).
