@@ -29,7 +29,7 @@ These are the specification's main rows. Every row is judged by `signoff run sig
 | mean pad current in the 0 to 2 VDD swing at 3.1 GHz, ff_hot | at most 10 uA |
 | standby current, tt and ff_hot | at most 1 uA and 50 uA |
 
-The drawn core adds 58.7 to 63.6 fF to the pad, the largest value over the band at ff_hot and at ss_hot, which misses the project's own goal of 58 fF after three recorded attempts. The positive-to-VSS stress rows are missed and recorded as out of reach, because no three-diode string inside the capacitance limit can carry 1 A at 7 V on the kit's cards. The crowbar-pad datasheet explains the bound and the three recorded attempts in section "Unmet stress rows", and the failure log records them. The stress figures are circuit-level estimates, because the device models have no snapback, self-heating or well PNP.
+The drawn core adds 58.7 to 63.6 fF to the pad on the extracted layout, the largest value over the band at ff_hot and at ss_hot, which misses the project's own goal of 58 fF after three recorded attempts. The positive-to-VSS stress rows are missed and recorded as out of reach, because no three-diode string inside the capacitance limit can carry 1 A at 7 V on the kit's cards. The crowbar-pad datasheet explains the bound and the three recorded attempts in section "Unmet stress rows", and the failure log records them. The stress figures are circuit-level estimates, because the device models have no snapback, self-heating or well PNP.
 
 ## Ports
 
@@ -75,7 +75,7 @@ The `large_signal` bench gives the load that the PA sees over its whole swing. I
 
 The string diodes are gate-off sg13_hv_pmos devices, 2 fingers of 2.5 um at l 1.8 um in 40 copies, each in its own n-well. A forward-biased gate-off PMOS conducts through its channel, because the anode acts as its source. At the swing's peak (0.44 V forward per diode, ff, 85 C) this channel current sets the swing row, so l is the shortest that keeps the row 20% inside its limit. The series resistance of each diode is the card's own RJUND and RWELL (49.8 Ohm in `make model`), which follow the drawn w, l and ng, so no extra resistor is added. Dn is a gate-off sg13_hv_nmos, 0.9 um in 24 copies.
 
-The trigger's rhigh (0.5 by 76 um) and 2 pF of MIM give a time constant of 293 ns (ff, 85 C) to 794 ns (ss, -40 C). Small MIM capacitors preset X1 high and X2 low, so the clamp gate follows VDD from a cold start. A 2 pF MIM from GATE to VSS and another from the trigger's VDD to VSS keep the gate at 0.97 of the rail or more while the rail rings during a stress. The trigger has no latch. When the supply rises from 0 V to VDD in 1 ns through 1.2 Ohm with no inductance, and that edge fires the clamp, GATE falls through half the supply for the last time 0.25 to 0.69 us after the edge (`clamp_release`). Through a supply with bond-wire inductance the clamp fires again and again as it lets go, and the rail rings well above the thin-oxide rating before it settles. The clamp is 1600 um of sg13_lv_nmos at l 0.13 um in 160 fingers, which gives 1.3 A at Vgs 1.8 V and Vds 2.0 V at ss, 85 C on the schematic. VDD may rise above the thin-oxide rating of 1.6 V during a stress. This is a transient assumption.
+The trigger's rhigh (0.5 by 76 um) and 2 pF of MIM give a time constant of 293 ns (ff, 85 C) to 794 ns (ss, -40 C). Small MIM capacitors preset X1 high and X2 low, so the clamp gate follows VDD from a cold start. A 2 pF MIM from GATE to VSS and another from the trigger's VDD to VSS keep the gate at 0.97 of the rail or more while the rail rings during a stress. The trigger has no latch. When the supply rises from 0 V to VDD in 1 ns through 1.2 Ohm with no inductance, and that edge fires the clamp, GATE falls through half the supply for the last time 0.25 to 0.69 us after the edge (`clamp_release`, extracted core). Through a supply with bond-wire inductance the clamp fires again and again as it lets go, and the rail rings well above the thin-oxide rating before it settles. The clamp is 1600 um of sg13_lv_nmos at l 0.13 um in 160 fingers, which gives 1.3 A at Vgs 1.8 V and Vds 2.0 V at ss, 85 C on the schematic. VDD may rise above the thin-oxide rating of 1.6 V during a stress. This is a transient assumption.
 
 The wrapper `spice/crowbar_pad.spice` holds the drawn core and what extraction can't give. The n-well junctions to the substrate (Dw1 to Dw3) use the kit's `dsub_2kv_mod` with the drawn well's area (735.46 um2) and perimeter (108.6 um), because the MOS model stops at the well and extraction gives no well junction. `tests/test_wells.py` checks these against the GDS. The pad bus from the bond pad to the core (0.5 Ohm) and the rail to the core (0.2 Ohm) are estimates. A resistor inside the core would short one drawn net in LVS, so the routes inside the core carry no resistor.
 

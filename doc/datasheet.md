@@ -215,7 +215,7 @@ The model's turn-on figures and the runs of the extracted core that check them c
 | clamp on-resistance at the corner's VDD, model / block run (Ohm) | 1.56 / 1.57 | 2.44 / 2.47 | 2.24 / 2.28 | 1.24 / 1.24 |
 | clamp on-resistance at a 1.8 V gate, model / block run (Ohm) | 1.04 / 1.03 | 1.41 / 1.40 | 1.17 / 1.15 | 0.96 / 0.95 |
 
-The gate lag runs from the rail passing 1 V, on a 6 V/ns ramp through 1 Ohm onto 20 pF from a cold start, until GATE stays within 0.3 V of the rail. The trigger has no latch. On the `clamp_release` deck, the supply rises from 0 V to VDD in 1 ns through 1.2 Ohm (the wrapper's 0.2 Ohm included) with no inductance, and that edge fires the clamp. GATE then falls through half the supply for the last time 0.25 to 0.69 us after the edge. Through a supply with bond-wire inductance the clamp fires again and again as it lets go: as GATE falls, the rail rises through the supply's impedance, which lifts the first inverter's threshold above the detector again, and the rail rings well above the thin-oxide rating before it settles.
+The gate lag runs from the rail passing 1 V, on a 6 V/ns ramp through 1 Ohm onto 20 pF from a cold start, until GATE stays within 0.3 V of the rail. The trigger has no latch. On the `clamp_release` deck, run on the extracted core in its wrapper, the supply rises from 0 V to VDD in 1 ns through 1.2 Ohm (the wrapper's 0.2 Ohm included) with no inductance, and that edge fires the clamp. GATE then falls through half the supply for the last time 0.25 to 0.69 us after the edge. Through a supply with bond-wire inductance the clamp fires again and again as it lets go: as GATE falls, the rail rises through the supply's impedance, which lifts the first inverter's threshold above the detector again, and the rail rings well above the thin-oxide rating before it settles.
 
 ## Using the model
 
